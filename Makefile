@@ -1,0 +1,41 @@
+CONFIG := signoff/pomflashdriver.toml
+BENCHES := hd3 ac cm cm_op cmloop noise offset startup
+CELLS := $(wildcard cells/*.sp)
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+
+.PHONY: all tt test headroom signoff clean
+
+# NETLIST CHECK
+# Every cell and the top level must load and reach an operating point at tt.
+all: build/netlist.ok
+
+build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp
+	@mkdir -p build
+	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
+	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
+	touch $@
+
+# MAIN JOB
+tt: all
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q
+
+# HEADROOM TABLES
+headroom: doc/headroom.rst doc/headroom_dc_coupled.rst
+
+doc/headroom.rst: scripts/headroom.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/headroom.py -o $@
+
+doc/headroom_dc_coupled.rst: scripts/headroom.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/headroom.py --gate-cm 0.9 --corner ss_cold --corner ff_hot -o $@
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

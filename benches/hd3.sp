@@ -1,0 +1,37 @@
+hd3: third harmonic at 500 mVppd output, code 31, coherent tone near 245 MHz
+.param code=31
+.param tone=245e6 cycles=7 samples=128 settle=16 substeps=8
+.param sample={cycles/(tone*samples)}
+.csparam tone={tone}
+.csparam sample={sample}
+.csparam start={settle/tone}
+.csparam stop={(settle+cycles)/tone}
+.csparam maxstep={sample/substeps}
+.include harness.inc
+vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.05 {tone})
+vsign sign 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 {tone})
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+.include ../cells/pomflashdriver.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* tone for 500 mVppd out
+ac lin 1 $&tone $&tone
+let amplitude = 0.125 / abs(v(outp) - v(outn))
+let negative = -amplitude
+alter @vsigp[sin] [ 0.9 $&amplitude $&tone ]
+alter @vsign[sin] [ 0.9 $&negative $&tone ]
+
+* M cycles in N samples after settling
+save outp outn inp inn vdd vsup#branch
+tran $&sample $&stop $&start $&maxstep
+linearize
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let supply_w = -v(vdd) * i(vsup)
+wrdata hd3.txt vout vin supply_w
+.endc
+.end

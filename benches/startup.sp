@@ -1,0 +1,27 @@
+startup: output common mode after the supply and reference current ramp, code 31
+.param code=31
+.param tone=245e6 ramp=25 length=1000 steps=4
+.csparam supply={vdd}
+.csparam ramptime={ramp/tone}
+.csparam step={1/(tone*steps)}
+.csparam stop={length/tone}
+.include harness.inc
+vsigp sigp 0 0.9
+vsign sign 0 0.9
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+.include ../cells/pomflashdriver.sp
+
+.control
+* supply and reference from zero, the code pins following the supply
+alter @vsup[pwl] = [ 0 0 $&const.ramptime $&const.supply ]
+alter @iiref[pwl] = [ 0 0 $&const.ramptime 100e-6 ]
+save outp outn vcmref
+tran $&const.step $&const.stop 0 $&const.step
+let error = abs((v(outp) + v(outn))/2 - v(vcmref))
+let cm_err_mv = 1000 * error[length(error) - 1]
+meas tran settle when error = 0.02 fall=last
+let settle_ns = settle * 1e9
+echo "cm_err_mv = $&cm_err_mv"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

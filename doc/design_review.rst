@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was simulated. The findings below were worked by hand
+against the requirements and the plan. Each has a test or run in this project, named in the last
+column. Figures quoted here come from the whole sign-off run named in the README, or from the
+headroom tables that ``make headroom`` writes (doc/headroom.rst and doc/headroom_dc_coupled.rst).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The gain law used bare RL. Pair output resistance (gm r_o near 14 here), sense resistors, injection r_o and tail conductance load the outputs, and A(31) fell short at the hot corners.
+     - blocker
+     - R_out = RL || Rcm || r_o,inj || r_out,pair in the law, the tail conductance counted in G0, and G0/Gu set from five-corner runs (10 fixed units, the tails adding about five more).
+     - ac bench: gain_code0, gain_code31, gain_step_min and gain_step_max rows at five corners and three temperatures. gain_code0 and gain_code31 are still open (signoff/pending).
+   * - R2
+     - The pair's drain window closes at ff_hot with a DC-coupled input (Vgd 0.44 V at the code-31 crest).
+     - blocker
+     - The headroom criterion was applied first. The DC-coupled input missed it, so the input is AC-coupled with a replica gate bias (Plan B). See below.
+     - doc/headroom_dc_coupled.rst (DC-coupled input) and doc/headroom.rst (the built design), from make headroom; hd3 row at five corners.
+   * - R3
+     - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
+     - blocker
+     - Injection and pair sized against the output budget, and a 0.39 pF source peaking capacitor (a change to the plan, below).
+     - bandwidth row at five corners and three temperatures (1.60 GHz worst, ff_cold at -20 C). The extracted-core bandwidth waits for the layout (pending).
+   * - R4
+     - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
+     - serious
+     - Cc of 2.4 pF, a small error-amplifier input pair (16 um, L = 0.5 um) so that the sense pole stays high, and Rcm of 19.4 k.
+     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (60.8 deg worst, ff_cold).
+   * - R5
+     - Tails starve at the code-0 troughs and the outputs show common-mode spikes that a DC sweep or a period mean hides.
+     - serious
+     - cm_err is the worst instantaneous error over the slow full-swing sweep at every code and over whole tone cycles at codes 0 and 31. The tails are long and near weak inversion.
+     - cm bench and cm_error row at five corners (10.6 mV worst, ss_hot).
+   * - R6
+     - The mismatch row reran the whole cm bench with its tones, beyond the CI time.
+     - serious
+     - cm_op carries the mismatch row, and every transient is sized by cycles and steps.
+     - .ci/run prints the wall time of the whole sign-off run, and the README reports it.
+   * - R7
+     - The error amplifier's output floor sets the injection width.
+     - serious
+     - Amplifier pair with Vgs near 0.45 V at ss_cold. vcmfb sits at 0.46 V or more at every corner with 160 um injection devices.
+     - doc/headroom.rst (vcmfb and the amplifier devices at every corner); cm_error row at ss_cold.
+   * - R8
+     - Tails with short L carry 8 to 13 % less than the mirror ratio at the ss corners.
+     - minor
+     - Tails and diode at L = 1 um, equal density and equal finger width.
+     - doc/headroom.rst lists the tail current against its 3.0 mA nominal (-9.7 % at ss_cold, from the tails' lower Vds).
+   * - R9
+     - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
+     - minor
+     - Long-L tails and injection devices.
+     - offset bench, offset_stretch row over 30 samples: 4.11 mV sigma, printed unmet (pending).
+   * - R10
+     - signoff reads a small mV figure as a missing unit prefix.
+     - minor
+     - as_printed = ["cm_err_mv"] on the cm, cm_op and startup benches, with the absolute value printed.
+     - The whole sign-off run.
+
+Input coupling
+--------------
+
+We ran the whole driver with the pair's gates held at the 0.9 V input common mode (a testbench
+source on the gate bias node stands for the DC-coupled input) at ss_cold and ff_hot, with
+full-swing 245 MHz tones at codes 31 and 0. The criterion asks that the pair and the injection
+devices keep Vds >= V* + 4 kT/q at code 31, and that the tails keep Vds >= V* at the code-0
+trough, with V* = 2 Id/gm.
+
+======= ================= ================= ==============
+Corner  Pair at code 31   Tail at code 0    Output swing
+        (Vds min, margin) (Vds min, margin) (codes 31, 0)
+======= ================= ================= ==============
+ss_cold 0.225 V, -1 mV    0.195 V, +77 mV   496, 495 mVppd
+ff_hot  0.110 V, -194 mV  0.318 V, +142 mV  463, 444 mVppd
+======= ================= ================= ==============
+
+The pair's sources follow the gate-source voltage, which moves 0.18 V between ss_cold and ff_hot,
+so the DC-coupled input misses the criterion by 0.19 V at ff_hot and the output already compresses
+there. We therefore built Plan B. The inputs reach the gates through 3.9 pF MIM capacitors, and
+100 k rppd resistors feed the gates from a replica. The replica is a pair device at the pair's
+current density standing on a 2.2 k rppd resistor, so the pair's sources sit near 0.25 V at every
+corner (0.215 to 0.293 V over the five corners).
+
+Plan B gives back 0.14 to 0.17 V of pair headroom at ff_hot but does not meet the criterion
+everywhere. The remaining misses are listed in doc/headroom.rst and in signoff/pending
+(headroom-criterion). The pair misses by 55 mV at ff_hot and the tails by 31 mV at the ss_hot
+code-0 trough. HD3 stays between -58.2 and -53.2 dBc over the five corners, so the miss costs no
+binding row today.
+
+Changes to the plan
+-------------------
+
+These came out of the first simulations. They have not had an independent review of the plan yet,
+which is listed in signoff/pending.
+
+- A 0.39 pF MIM capacitor between the pair's sources adds a zero near the output pole. The bandwidth
+  it buys paid for a larger load (280 ohm) and more gain (doc/failures.rst gives the runs). At low
+  codes the zero moves down, so the response peaks there. No row reads that peaking, and the
+  datasheet must show it.
+- The inputs are AC-coupled (Plan B), as above. The high-pass corner is near 0.4 MHz (100 k with
+  3.9 pF), below the 1 MHz start of the noise band.
+- pfd_core brings out the error amplifier's output (vcmfb_amp) and the injection gates (vcmfb) as two
+  ports. The top level joins them, and the cmloop bench opens the loop there with its probe, through
+  pfd_open in cells/pomflashdriver.sp.
