@@ -9,6 +9,7 @@ import pytest
 
 from pfdmeas.cmloop import loop_gain, margin, measure, worst
 from pfdmeas.wrdata import MeasurementError
+from wrdata_files import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -77,14 +78,6 @@ class Loop:
         margin_deg = 180 - math.degrees(math.atan(omega / self.dominant)) - sum(
             math.degrees(math.atan(omega / pole)) for pole in self.poles)
         return omega / (2 * np.pi), margin_deg
-
-
-def write_wrdata(path, columns, digits=15):
-    names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = ["".join(f" {name:<{digits + 7}}" for name in names)]
-    lines += ["".join(f"{value: .{digits}e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_loop(path, loop, frequency=SWEEP):

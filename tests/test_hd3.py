@@ -9,6 +9,7 @@ import pytest
 
 from pfdmeas.hd3 import harmonics, measure
 from pfdmeas.wrdata import MeasurementError, read_columns
+from wrdata_files import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -33,14 +34,6 @@ def record(cycles=13, samples=1024, third_phase=0.7, start=40e-9):
     vin = FUNDAMENTAL / GAIN * np.sin(angle - 0.4)
     supply_w = POWER_W + 0.003 * np.sin(2 * angle) + 0.001 * np.cos(angle)
     return {"time": start + index * step, "vout": vout, "vin": vin, "supply_w": supply_w}
-
-
-def write_wrdata(path, columns, digits=15):
-    names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = ["".join(f" {name:<{digits + 7}}" for name in names)]
-    lines += ["".join(f"{value: .{digits}e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run_command(folder=None, environment=None):
