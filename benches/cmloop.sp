@@ -1,11 +1,11 @@
-cmloop: common-mode loop gain by Tian's probe at vcmfb, codes 0 and 31
+cmloop: common-mode loop gain by Tian's probe at cms, codes 0 and 31
 .param code=0
 .include harness.inc
 vsigp sigp 0 0.9
 vsign sign 0 0.9
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 vcmfb_amp vcmfb pfd_open
-vprobe vcmfb_amp vcmfb dc 0 ac 1
-iprobe 0 vcmfb dc 0 ac 0
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 cmsense cms pfd_open
+vprobe cmsense cms dc 0 ac 1
+iprobe 0 cms dc 0 ac 0
 .include ../cells/pomflashdriver.sp
 
 .control
@@ -20,8 +20,8 @@ foreach loopcode 0 31
   alter vprobe ac = 1
   alter iprobe ac = 0
   ac dec 40 100e3 20e9
-  let v1re = real(v(vcmfb))
-  let v1im = imag(v(vcmfb))
+  let v1re = real(v(cms))
+  let v1im = imag(v(cms))
   set voltageplot = $curplot
 
   * current injection

@@ -1,0 +1,13 @@
+.subckt pfd_couple inp inn gp gn vgcm vss
+
+* COUPLING CAPACITORS
+* The pair's gates sit at vgcm from the replica bias, not at the 0.9 V input common mode,
+* because a DC-coupled gate leaves no drain and tail headroom at every corner together.
+xcinp inp gp cap_cmim w=51u l=51u                    ; 3.9 pF, ten times the gate
+xcinn inn gn cap_cmim w=51u l=51u
+
+* GATE BIAS
+* rhigh keeps 390 k short, and the high-pass corner sits near 0.1 MHz, a decade below the noise band.
+xrgp vgcm gp vss rhigh w=0.5u l=143u
+xrgn vgcm gn vss rhigh w=0.5u l=143u
+.ends pfd_couple
