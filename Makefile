@@ -4,7 +4,7 @@ CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: all tt test headroom signoff clean
+.PHONY: all tt test headroom budget signoff clean
 
 # NETLIST CHECK
 # Every cell and the top level must load and reach an operating point at tt.
@@ -36,6 +36,12 @@ doc/headroom.rst: scripts/headroom.py $(CELLS) benches/harness.inc
 
 doc/headroom_dc_coupled.rst: scripts/headroom.py $(CELLS) benches/harness.inc
 	$(PYTHON) scripts/headroom.py --gate-cm 0.9 --corner ss_cold --corner ff_hot -o $@
+
+# GAIN BUDGET
+budget: doc/gain_budget.rst
+
+doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/gainbudget.py -o $@
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was simulated. The findings below were worked by hand
-against the requirements and the plan. Each has a test or run in this project, named in the last
+The plan was reviewed before any circuit was simulated (R1 to R10), and the first circuit was
+reviewed again once it had landed (R11 to R17). The findings were worked by hand against the
+requirements, the plan and the netlists. Each has a test or run in this project, named in the last
 column. Figures quoted here come from the whole sign-off run named in the README, or from the
 headroom tables that ``make headroom`` writes (doc/headroom.rst and doc/headroom_dc_coupled.rst).
 
@@ -31,7 +32,7 @@ Findings
    * - R3
      - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
      - blocker
-     - Injection and pair sized against the output budget, and a 0.39 pF source peaking capacitor (a change to the plan, below).
+     - Injection and pair sized against the output budget, and a MIM across each half of every degeneration unit, whose zero lifts the output pole at every code (R12).
      - bandwidth row at five corners and three temperatures (1.60 GHz worst, ff_cold at -20 C). The extracted-core bandwidth waits for the layout (pending).
    * - R4
      - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
@@ -69,6 +70,42 @@ Findings
      - as_printed = ["cm_err_mv"] on the cm, cm_op and startup benches, with the absolute value printed.
      - The whole sign-off run.
 
+   * - R11
+     - The pair's and tails' output conductance narrows the code range. gm/gds of the pair is 11 to 16, and the tails add about five units to G0.
+     - blocker
+     - Three attempts aimed at the gds term, the tails and the weights (doc/failures.rst). Seventeen units on g4 and 300 ohm loads were kept. gain_code31 and function now hold at every corner, and gain_code0 misses by 0.94 dB at ss_cold and -20 C.
+     - ac bench, gain rows at five corners and three temperatures; doc/gain_budget.rst (make budget) lists gm, gds and gmb of pair and tails, the gate attenuation and the gains of codes 0 and 31 at every corner at -20 and 105 C. gain_code0 is open in signoff/pending.
+   * - R12
+     - A fixed capacitor between the sources put the zero at G/C, so code 0 peaked 2.7 to 3.8 dB.
+     - serious
+     - A MIM across each rppd half of every unit (34 fF), switched with the unit. The tails' drain capacitance still peaks the low codes.
+     - ac bench prints peak_db and flat245_db over every code. Our criteria are peak_db at most 1 dB and flat245_db within 0.3 dB. peak_db is open in signoff/pending.
+   * - R13
+     - Split tails give no common-mode rejection of their own, so input common-mode and supply tones reach the output common mode at about 0 dB above 100 MHz.
+     - minor
+     - None in the topology. The track-and-hold must keep its common-mode ripple at 245 MHz below the flash's tolerance, because it reaches the outputs almost unattenuated.
+     - cmt bench prints icm_to_ocm_db and supply_to_ocm_db at 245 MHz, worst of codes 0 and 31, at every corner.
+   * - R14
+     - The headroom criterion has no solution at 105 C, because moving the sources trades the pair's Vds against the tails' one for one.
+     - minor
+     - A lower tail V* would need wider tails and more source capacitance, which R12 forbids, so the criterion stays an open own row.
+     - doc/headroom.rst (make headroom); hd3 and cm_error rows on the extracted core.
+   * - R15
+     - 100 k and 3.9 pF put the high-pass corner near the 1 MHz start of the noise band.
+     - minor
+     - 390 k of rhigh per gate in pfd_couple.
+     - ac bench prints highpass_khz; the startup bench runs five time constants of the gate bias and prints gate_mv; noise row.
+   * - R16
+     - The loop-break ports left the drawn core with its common-mode loop open.
+     - minor
+     - vcmfb is one node inside pfd_core. The cmloop bench breaks the loop at cms, between pfd_cmsense and the amplifier's gate.
+     - cmloop bench at the new break; LVS of the drawn core.
+   * - R17
+     - ``make tt`` stopped at the first bench that missed a row.
+     - minor
+     - The main job runs every bench, prints every figure and lists the benches with a missed row.
+     - ``make tt`` on a fresh clone.
+
 Input coupling
 --------------
 
@@ -102,15 +139,11 @@ binding row today.
 Changes to the plan
 -------------------
 
-These came out of the first simulations. They have not had an independent review of the plan yet,
-which is listed in signoff/pending.
+These came out of the first simulations and were reviewed with the first circuit (R11 to R17).
 
-- A 0.39 pF MIM capacitor between the pair's sources adds a zero near the output pole. The bandwidth
-  it buys paid for a larger load (280 ohm) and more gain (doc/failures.rst gives the runs). At low
-  codes the zero moves down, so the response peaks there. No row reads that peaking, and the
-  datasheet must show it.
-- The inputs are AC-coupled (Plan B), as above. The high-pass corner is near 0.4 MHz (100 k with
-  3.9 pF), below the 1 MHz start of the noise band.
-- pfd_core brings out the error amplifier's output (vcmfb_amp) and the injection gates (vcmfb) as two
-  ports. The top level joins them, and the cmloop bench opens the loop there with its probe, through
-  pfd_open in cells/pomflashdriver.sp.
+- The inputs are AC-coupled (Plan B), as above, through pfd_couple, which stays a schematic leaf
+  beside the drawn core. The high-pass corner is near 0.08 MHz (390 k of rhigh with 3.9 pF).
+- Each degeneration unit carries its own MIM across each rppd half in place of one capacitor
+  between the sources, so the zero stays put as the code changes.
+- The g4 group has seventeen units, one over binary, for range within the step limit.
+- vcmfb is one node inside pfd_core, and the loop-gain probe sits at cms.

@@ -66,21 +66,61 @@ Fix: the load devices were widened to 24 um at L = 1 um, so the diode sits near 
 level. The error is 1.9 mV at tt. Longer input devices (L = 1 um) raised the loop gain but loaded
 cms and dropped the phase margin to 45 deg (cmloop bench), so the inputs stayed at L = 0.5 um.
 
-Code range between corners (open)
----------------------------------
+Code range between corners
+--------------------------
 
-gain_code31 needs 6 dB at ff_hot and ss_hot while gain_code0 needs 0 dB at ss_cold and ff_cold. The
-gain moves 0.9 dB between -20 and 105 C, because gm falls when hot at a fixed tail current, and the
-range from code 0 to code 31 is 6.5 dB at tt. Holding both ends at every corner needs about 7.4 dB.
-Four attempts were recorded (ac bench, five corners):
+gain_code31 needs 6 dB at the hot corners while gain_code0 needs 0 dB at the cold ones. On the
+first circuit the worst code 31 (5.59 dB, ff_hot at 105 C) lay only 5.2 dB above the worst code 0
+(+0.38 dB, ss_cold at -20 C). Four earlier attempts changed the fixed units, the tail current, the
+pair width and the coupling, and none closed the gap:
 
 - Fewer fixed units (15 to 10): the range grew from 5.3 to 6.6 dB at tt, and the largest step went
   from 0.31 to 0.42 dB. The step limit stops further cuts.
-- More tail current (2.84 to 3.6 mA): code 31 gained only 0.05 dB and code 0 rose 0.33 dB, because
-  the pair's gds and the tails' gds grow with current and load the outputs and G0.
-- A wider pair (300 to 450 um at the same current): code 31 lost 0.3 dB and the bandwidth fell,
-  because the gate load grew against the coupling capacitor.
+- More tail current (2.84 to 3.6 mA): code 31 gained only 0.05 dB and code 0 rose 0.33 dB.
+- A wider pair (300 to 450 um at the same current): code 31 lost 0.3 dB and the bandwidth fell.
 - Larger coupling capacitors (3.9 to 6 pF): 0.14 dB more range.
 
-The best figures are 5.59 dB (gain_code31, ff_hot at 105 C), +0.38 dB (gain_code0, ss_cold at -20 C)
-and 5.47 dB (function, ff_hot). The rows stay in signoff/pending for the corner work.
+Cause, measured before the next attempts. We split the 10 MHz gain into the output resistance and
+the transconductance at tt, -20 and 105 C (a current driven into the outputs with the inputs quiet,
+then the gain). The output resistance stays at 236 ohm (code 0) and 204 ohm (code 31) over
+temperature, and the transconductance falls 9 % at both codes. The degenerated pair gives
+1/Gm = Rs + (1 + gds (Rs + Rout))/gm, and the second term, from doc/gain_budget.rst (pair gm 39.0
+to 34.6 mS, gds 2.65 to 3.21 mS), grows from 53 to 67 ohm between -20 and 105 C. Against
+Rs31 of about 51 ohm that is 1.1 dB at code 31. At code 0 the tails' gds (1.99 to 1.72 mS) also
+raises Rs0 from 161 to 170 ohm, so code 0 moves 0.8 dB. With every gain step limited to 0.5 dB, a
+linear conductance law spends its largest step at code 0, and the range at one corner stays near
+6.5 dB, against about 8 dB that these drifts ask for.
+
+Three attempts were aimed at these terms. Each was an ac sweep of every code at the five corners
+and at -20, 27 and 105 C, run in plain ngspice with the kit's corner libraries on a copy of the
+cells whose sizes were parameters. The range below is the worst code 31 less the worst code 0.
+
+- A longer pair with the coupling grown (the gds term). At L = 0.18 um, 360 um and 5.4 pF the range
+  reached 5.76 dB, but the bandwidth fell to 1.34 GHz. At L = 0.25 um, 450 um and 6.6 pF it was
+  5.41 dB at 1.08 GHz. A longer pair halves gds/gm only a little (gm/gds 17.8 against 14.7 at
+  -20 C) and its gm falls 23 % from -20 to 105 C instead of 11 %, so the drift at code 31 grew
+  from 0.87 to 1.04 dB at tt. The Cgd it adds at the output costs the bandwidth row.
+- Tails with less gds (L = 2 um at the same current density). The range reached 5.57 dB, but code 0
+  still moved 0.8 dB over temperature, because the gds term of the pair then dominates G0. The
+  tails' doubled drain capacitance on the sources peaked code 0 by 5.3 dB and moved it 1.2 dB at
+  245 MHz.
+- Non-binary weights and the power left. Seventeen units on g4 (one over binary) added 0.10 dB of
+  range (5.30 dB) with the largest step unchanged at 0.456 dB. Adding nine units on g3 and 3.6 mA
+  tails raised both ends together (range 5.26 dB) and took the largest step to 0.519 dB.
+
+Fix kept: seventeen units on g4. The loads went from 280 to 300 ohm, so that the gain at code 31
+and the function row hold at every corner (6.16 dB at ff_hot and 105 C, ac bench), and the
+range shortfall now falls on gain_code0 alone (+0.94 dB at ss_cold and -20 C). A range of about
+8 dB within 0.5 dB steps needs a conductance law with a nearly constant step in dB, which a single
+binary-weighted parallel array cannot give. The row stays in signoff/pending with this analysis.
+
+Peaking against bandwidth
+-------------------------
+
+With a MIM across each half of every degeneration unit, the zero no longer moves with the code,
+but the tails' drain capacitance still sits on the sources and peaks the low codes. With 22 fF
+per half the worst peak was 1.55 dB and the bandwidth 1.60 GHz at ff_cold and -20 C (ac bench),
+too close to the 1.5 GHz row once the core is extracted.
+
+Fix: 34 fF per half (4.6 um MIMs), for 1.81 GHz at ff_cold. The peak is about 1.7 dB, over our own
+1 dB criterion, which stays open in signoff/pending, because the bandwidth row binds.

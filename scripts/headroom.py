@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ["pfd_core", "pfd_cmsense", "pfd_bias", "pomflashdriver"]
+CELLS = ["pfd_core", "pfd_couple", "pfd_cmsense", "pfd_bias", "pomflashdriver"]
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 BOLTZMANN_OVER_Q = 8.617333e-5
 TONE_HZ = 245e6
@@ -96,7 +96,7 @@ def deck(corner, code, found, gate_cm):
     lines += [
         ".control",
         "op",
-        'echo "out vcmfb $&v(xdut.vcmfb)"',
+        'echo "out vcmfb $&v(xdut.xdrv.xcore.vcmfb)"',
         'echo "out source $&v(xdut.xdrv.xcore.s1)"',
     ]
     for path, kind, _ in found:

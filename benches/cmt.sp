@@ -1,0 +1,40 @@
+cmt: input common-mode and supply transfer to the output common mode at 245 MHz, codes 0 and 31
+.param code=0
+.include harness.inc
+vsigp sigp 0 dc 0.9 ac 0
+vsign sign 0 dc 0.9 ac 0
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+.include ../cells/pomflashdriver.sp
+
+.control
+set icm_worst = -1000
+set supply_worst = -1000
+
+* worst of codes 0 and 31, each source alone with unit amplitude
+foreach transfercode 0 31
+  alter vcode = $transfercode
+
+  alter @vsigp[acmag] = 1
+  alter @vsign[acmag] = 1
+  ac lin 1 245e6 245e6
+  let icm = db((v(outp) + v(outn))/2)
+  if icm > $icm_worst
+    set icm_worst = $&icm
+  end
+  destroy all
+
+  alter @vsigp[acmag] = 0
+  alter @vsign[acmag] = 0
+  alter @vsup[acmag] = 1
+  ac lin 1 245e6 245e6
+  let supply = db((v(outp) + v(outn))/2)
+  if supply > $supply_worst
+    set supply_worst = $&supply
+  end
+  alter @vsup[acmag] = 0
+  destroy all
+end
+echo "icm_to_ocm_db = $icm_worst"
+echo "supply_to_ocm_db = $supply_worst"
+.endc
+.end
