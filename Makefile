@@ -48,3 +48,18 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+# LAYOUT
+# The PCells of SG13_dev need the KLayout application with the kit on KLAYOUT_PATH.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout
+layout: build/layout/pfd_core.gds doc/pfd_core_layout.png
+
+build/layout/pfd_core.gds: layout/pfd_core.py cells/pfd_core.sp
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/pfd_core.py
+
+doc/pfd_core_layout.png: layout/plot.py build/layout/pfd_core.gds
+	$(KLAYOUT) -r layout/plot.py
