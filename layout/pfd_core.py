@@ -91,20 +91,21 @@ def place(name, params, x, y, rotation=0):
     return cell
 
 
-def shapes_of(cell, layer, rotation=0, x=0, y=0):
+def shapes_of(cell, layer, x=0, y=0):
     region = db.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged()
-    moved = db.DCplxTrans(1, rotation, False, x, y)
+    moved = db.DTrans(x, y)
     found = [moved * polygon.bbox().to_dtype(ly.dbu) for polygon in region.each()]
     return sorted(found, key=lambda b: (b.left, b.bottom))
 
 
 # TRANSISTOR ROWS
-# Every S/D strip gets Metal2 on top of it, and Metal3 tracks run over the fingers, one per net.
-# The gates are joined by a poly bar below the active area, and the gate tracks and the
-# tap run under that bar.
+# Metal3 tracks run over the fingers, one per source or drain net, and every strip reaches
+# its own track through Metal2. The gates are joined by a poly bar below the active area,
+# with the gate tracks and the tap under it.
 
-def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans={}):
+def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans=None):
     pmos = kind == "pmos"
+    spans = spans or {}
     pitch = finger / len(over)
     over_y = [(y0 + k * pitch + 0.15, y0 + (k + 1) * pitch - 0.15) for k in range(len(over))]
     under_y = [y0 - 0.95 - 0.9 * k for k in range(len(under))]
@@ -112,9 +113,9 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans={
     x = x0
     for fingers, source, drain, gate in units:
         cell = place(kind, {"w": um(fingers * finger), "l": um(length), "ng": str(fingers)}, x, y0)
-        strips = [s for s in shapes_of(cell, METAL[1], 0, x, y0) if s.height() > finger / 2]
-        gates = shapes_of(cell, POLY, 0, x, y0)
-        active = shapes_of(cell, ACTIV, 0, x, y0)[0]
+        strips = [s for s in shapes_of(cell, METAL[1], x, y0) if s.height() > finger / 2]
+        gates = shapes_of(cell, POLY, x, y0)
+        active = shapes_of(cell, ACTIV, x, y0)[0]
         centres = [g.center().x for g in gates]
 
         # gate bar
@@ -144,7 +145,7 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans={
             box(METAL[2], c - 0.15, under_y[k] - 0.25, c + 0.15, y0 - 0.30)
             vias(2, c - 0.095, under_y[k] - 0.095, c + 0.095, under_y[k] + 0.095)
 
-        # source and drain strips, with Metal2 only under their own track to keep the drains light
+        # Metal2 only under the strip's own track, to keep the drains light
         for i, s in enumerate(strips):
             net = source if i % 2 == 0 else drain
             c = s.center().x
@@ -164,7 +165,7 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans={
     # tap strip
     height = 1.0 if pmos else 0.6
     cell = place("ntap1" if pmos else "ptap1", {"w": um(grid(span[1] - span[0])), "l": um(height)}, span[0], tap_y)
-    metal = shapes_of(cell, METAL[1], 0, span[0], tap_y)[0]
+    metal = shapes_of(cell, METAL[1], span[0], tap_y)[0]
     box(METAL[2], metal.left, metal.bottom, metal.right, metal.top)
     step = 2.0
     n = int((metal.width() - 0.4) / step)
@@ -203,7 +204,6 @@ def row_width(kind, length, finger, units):
 # are the bottom plates of every cap and carry s1 and s2.
 
 def degeneration(x0, y0):
-    count = sum(n for _, n in GROUPS)
     left, middle = [], []
     for k, (_, n) in enumerate(GROUPS):
         left += [k] * (n // 2)
@@ -215,7 +215,8 @@ def degeneration(x0, y0):
     strip = UNIT_C_L + 1.2
     line_x = grid(mim_x + UNIT_C_W + 0.5)         # rppd Metal2 lines, in the gap between caps
     rppd_x = grid(line_x - UNIT_R_W / 2)
-    s_x, d_x, island_x = 2.6, 3.4, 1.75           # switch lines, cap Metal4 line
+    s_x, d_x = 0.8 + 0.45 * UNIT_SW_W, 0.8 + 0.65 * UNIT_SW_W  # switch source and drain lines
+    island_x = 1.75                               # cap Metal4 line
     body = strip + 1.2                            # rppd b body starts here
     lanes = len(GROUPS)
     tap_y = body + UNIT_R_L + 1.0
@@ -248,7 +249,7 @@ def degeneration(x0, y0):
 
     # substrate tap under the switches, taken to vss risers beyond the lanes
     tap = place("ptap1", {"w": um(width + 22), "l": "0.6u"}, x0 - 11, y0 + tap_y)
-    tap_metal = shapes_of(tap, METAL[1], 0, x0 - 11, y0 + tap_y)[0]
+    tap_metal = shapes_of(tap, METAL[1], x0 - 11, y0 + tap_y)[0]
     for end in (x0 - 10, x0 + width + 9):
         stack(end, tap_metal.bottom, end + 1, tap_metal.top, 1, 4)
 
@@ -261,7 +262,6 @@ def degeneration(x0, y0):
             def span(a, b):
                 return min(at(a), at(b)), max(at(a), at(b))
 
-            net = "dummy" if k is None else f"d{k}{'a' if upper else 'b'}"
             lane_y = lane(k, upper) if k is not None else None
 
             # cap, its top plate taken out to a Metal5 island
@@ -287,7 +287,7 @@ def degeneration(x0, y0):
             place("rppd", {"w": um(UNIT_R_W), "l": um(UNIT_R_L)}, cx + rppd_x, r_y)
             outer = span(body - 0.43, body - 0.13)
             inner = span(body + UNIT_R_L + 0.13, body + UNIT_R_L + 0.43)
-            strip_y = (at(strip / 2))
+            strip_y = at(strip / 2)
             low, high = min(strip_y - 0.3, outer[0]), max(strip_y + 0.3, outer[1])
             box(METAL[2], cx + line_x - 0.2, low, cx + line_x + 0.2, high)
             vias(1, cx + line_x - 0.095, outer[0] + 0.055, cx + line_x + 0.095, outer[1] - 0.055)
@@ -321,12 +321,11 @@ def degeneration(x0, y0):
         vias(1, sx - 0.455, gate_y - 0.095, sx - 0.265, gate_y + 0.095)
         vias(2, sx - 0.455, gy - 0.095, sx - 0.265, gy + 0.095)
         for line, y, upper in ((s_x, src_y, True), (d_x, drn_y, False)):
-            lx = cx + line
-            ly_ = lane(k, upper)
+            lx, to = cx + line, lane(k, upper)
             box(METAL[1], lx - 0.145, y - 0.105, lx + 0.145, y + 0.105)
-            box(METAL[2], lx - 0.15, min(y, ly_) - 0.25, lx + 0.15, max(y, ly_) + 0.25)
+            box(METAL[2], lx - 0.15, min(y, to) - 0.25, lx + 0.15, max(y, to) + 0.25)
             vias(1, lx - 0.095, y - 0.095, lx + 0.095, y + 0.095)
-            vias(2, lx - 0.095, ly_ - 0.095, lx + 0.095, ly_ + 0.095)
+            vias(2, lx - 0.095, to - 0.095, lx + 0.095, to + 0.095)
     return width, height
 
 
@@ -371,9 +370,8 @@ def build():
     mos_row("nmos", PAIR_L, finger, units, left, y_pair, ["outn", "s1", "s2", "outp"], ["gp", "gn"], "vss",
             (left - 4.5, right + 4.5))
     pitch = finger / 4
-    for k, net in enumerate(["outn", "s1", "s2", "outp"]):
-        if net.startswith("out"):
-            pin(net, 3, left - 4.5, y_pair + k * pitch + 0.15, left - 3.5, y_pair + (k + 1) * pitch - 0.15)
+    for k in (0, 3):
+        pin(("outn", "outp")[k // 3], 3, left - 4.5, y_pair + k * pitch + 0.15, left - 3.5, y_pair + (k + 1) * pitch - 0.15)
     pin("gp", 3, left - 4.5, y_pair - 1.2, left - 3.5, y_pair - 0.7)
     pin("gn", 3, left - 4.5, y_pair - 2.1, left - 3.5, y_pair - 1.6)
     for x, net in ((left - 1.2, "s1"), (left - 2.4, "s2"), (right + 1.2, "s2"), (right + 2.4, "s1")):
@@ -395,7 +393,7 @@ def build():
     track("vdd", 3, middle - 8, y_load + LOAD_L + 0.13, middle + 8, y_load + LOAD_L + 0.83)
 
     # error amplifier pair beside the loads
-    y_ea = y_pair + 9.0
+    y_ea = y_pair + EA_TAIL_W / EA_TAIL_FINGERS + 4.0
     units = interdigitated(EA_UNITS, EA_FINGERS // EA_UNITS, ("ea", "na", "cms"), ("ea", "vcmfb", "vcmref"))
     finger = EA_W / EA_FINGERS
     mos_row("nmos", EA_L, finger, units, ea_left, y_ea, ["na", "vcmfb", "ea"], ["cms", "vcmref"], "vss", (ea_left - 2, xr))
@@ -421,15 +419,14 @@ def build():
     units = interdigitated(MIRROR_UNITS, MIRROR_FINGERS // MIRROR_UNITS, ("vdd", "na", "na"), ("vdd", "vcmfb", "na"))
     finger = MIRROR_W / MIRROR_FINGERS
     mirror = mos_row("pmos", MIRROR_L, finger, units, ea_left, y_mirror, ["na", "vcmfb", "vdd"], ["na"], "vdd", (ea_left - 2, xr))
-    x = xr - 14
-    riser("ea", x + 0.0, y_pair, y_ea + EA_W / EA_FINGERS)
-    riser("na", x + 1.5, y_ea, y_mirror + finger)
-    riser("vcmfb", x + 3.0, y_ea, y_mirror + finger)
+    riser("ea", array_w, y_pair, y_ea + EA_W / EA_FINGERS)
+    riser("na", array_w + 1.5, y_ea, y_mirror + finger)
+    riser("vcmfb", array_w + 3.0, y_ea, y_mirror + finger)
 
     # compensation cap on the left, top plate out to the right
     x_cc, y_cc = 1.0, y_pair - 2.0
     cc = place("cmim", {"w": um(CC_W), "l": um(CC_L)}, x_cc, y_cc)
-    plate = shapes_of(cc, METAL[6], 0, x_cc, y_cc)[0]
+    plate = shapes_of(cc, METAL[6], x_cc, y_cc)[0]
     island = (x_cc + CC_W + 0.9, y_cc + CC_L / 2 - 1.0, x_cc + CC_W + 3.1, y_cc + CC_L / 2 + 1.0)
     box(METAL[5], *island)
     cx, cy = (island[0] + island[2]) / 2, (island[1] + island[3]) / 2
