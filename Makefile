@@ -4,13 +4,14 @@ CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: all tt test headroom budget signoff clean
+.PHONY: all tt test headroom budget extract signoff clean
 
 # NETLIST CHECK
-# Every cell and the top level must load and reach an operating point at tt.
+# Every cell and the top level must load and reach an operating point at tt, with the core
+# drawn and extracted.
 all: build/netlist.ok
 
-build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp
+build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice
 	@mkdir -p build
 	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
@@ -63,3 +64,12 @@ build/layout/pfd_core.gds: layout/pfd_core.py cells/pfd_core.sp
 
 doc/pfd_core_layout.png: layout/plot.py build/layout/pfd_core.gds
 	$(KLAYOUT) -r layout/plot.py
+
+# EXTRACTION
+# Magic's netlist from signoff, with its repeated fingers and units folded into m, which the
+# sign-off configurations simulate in place of the schematic of pfd_core.
+extract: build/extracted/pfd_core_folded.spice
+
+build/extracted/pfd_core_folded.spice: layout/merge.py build/layout/pfd_core.gds
+	signoff extract signoff/pfd_core.toml pfd_core -D folded= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/pfd_core.spice -o $@

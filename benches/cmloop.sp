@@ -6,6 +6,9 @@ vsign sign 0 0.9
 xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 cmsense cms pfd_open
 vprobe cmsense cms dc 0 ac 1
 iprobe 0 cms dc 0 ac 0
+.include ../cells/pfd_couple.sp
+.include ../cells/pfd_cmsense.sp
+.include ../cells/pfd_bias.sp
 .include ../cells/pomflashdriver.sp
 
 .control

@@ -15,7 +15,7 @@ LOAD_W, LOAD_L = 4, 4.4
 CC_W, CC_L = 40, 40
 UNIT_R_W, UNIT_R_L = 1, 9
 UNIT_SW_W, UNIT_SW_L = 4, 0.13
-UNIT_C_W, UNIT_C_L = 4.6, 4.6
+UNIT_C_W, UNIT_C_L = 3.7, 3.7
 GROUPS = [("vdd", 10), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 17)]  # switch gate, units
 
 DUMMY_FINGERS = 2

@@ -9,7 +9,9 @@ amplifier and PMOS injection at the outputs) holds the output common mode on the
 
 The inputs are AC-coupled. A DC-coupled gate at the 0.9 V input common mode leaves the pair no drain
 headroom at ff_hot (doc/design_review.rst), so the gates are biased from a replica that holds the
-pair's sources near 0.25 V at every corner.
+pair's sources near 0.25 V at every corner. Each degeneration unit is two rppd halves with its
+switch between them, at the differential null, and a MIM across each half, so that every unit has
+the same RC and the peaking zero stays put as the code changes.
 
 ```
             vdd ──┬────────────┬────────────┬────────────┐
@@ -17,12 +19,12 @@ pair's sources near 0.25 V at every corner.
         outn ─────┤            ├──── outp   │            │
                   M1 ◄─ gp     M2 ◄─ gn     outn         outp
                   │            │
-                  s1 ─[degeneration array g4..g0, 0.39 pF across]─ s2
+                  s1 ─[degeneration units g4..g0, MIM across each half]─ s2
                   │            │
                   Mt1          Mt2  ◄── gate line from the iref mirror
                   vss          vss
 
-   inp ─┤├─ gp ─100k─┬─100k─ gn ─┤├─ inn      (vgcm from the replica bias)
+   inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn      (vgcm from the replica bias)
                     vgcm
    outp ─Rcm─┬─Rcm─ outn      cms ─► error amplifier ◄─ vcmref ─► vcmfb (Cc to vdd)
              cms
