@@ -100,14 +100,16 @@ def shapes_of(cell, layer, x=0, y=0):
 
 # TRANSISTOR ROWS
 # Metal3 tracks run over the fingers, one per source or drain net, and every strip reaches
-# its own track through Metal2. The gates are joined by a poly bar below the active area,
+# its own track through Metal2. The tracks split the finger evenly unless rails gives their
+# edges. The gates are joined by a poly bar below the active area,
 # with the gate tracks and the tap under it.
 
-def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans=None):
+def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans=None, rails=None):
     pmos = kind == "pmos"
     spans = spans or {}
     pitch = finger / len(over)
-    over_y = [(y0 + k * pitch + 0.15, y0 + (k + 1) * pitch - 0.15) for k in range(len(over))]
+    rails = rails or [(k * pitch + 0.15, (k + 1) * pitch - 0.15) for k in range(len(over))]
+    over_y = [(y0 + y1, y0 + y2) for y1, y2 in rails]
     under_y = [y0 - 0.95 - 0.9 * k for k in range(len(under))]
     tap_y = y0 - 0.95 - 0.9 * (len(under) - 1) - 0.25 - 0.45 - (1.0 if pmos else 0.6)
     x = x0
@@ -210,7 +212,7 @@ def degeneration(x0, y0):
         middle += [k] * (n % 2)
     order = [None] + left + middle + left[::-1] + [None]
 
-    pitch = grid(max(UNIT_C_W + 1.5, UNIT_SW_W + 1.0, UNIT_R_W + 4.0))
+    pitch = grid(max(UNIT_C_W + 1.8, UNIT_SW_W + 1.0, UNIT_R_W + 4.0))  # TopMetal1 space between cap plates
     mim_x = grid((pitch - UNIT_C_W) / 2)
     strip = UNIT_C_L + 1.2
     line_x = grid(mim_x + UNIT_C_W + 0.5)         # rppd Metal2 lines, in the gap between caps
@@ -235,8 +237,8 @@ def degeneration(x0, y0):
     # strips and tracks
     for upper, net in ((False, "s2"), (True, "s1")):
         y1, y2 = (y0 + height - strip, y0 + height) if upper else (y0, y0 + strip)
-        box(METAL[5], x0 - 6, y1, x0 + width + 6, y2)
-        tracks.append((net, 5, db.DBox(x0 - 6, y1, x0 + width + 6, y2)))
+        box(METAL[5], x0 - 5, y1, x0 + width + 5, y2)
+        tracks.append((net, 5, db.DBox(x0 - 5, y1, x0 + width + 5, y2)))
     for k, (gate, n) in enumerate(GROUPS):
         columns = [i for i, g in enumerate(order) if g == k]
         x1, x2 = x0 + columns[0] * pitch + 0.2, x0 + (columns[-1] + 1) * pitch + 0.3
@@ -331,8 +333,9 @@ def degeneration(x0, y0):
 
 # FLOORPLAN
 # Risers on Metal4 join the Metal3 tracks of one net wherever they cross them. The outer
-# channels carry s1, s2, vdd, vbn and vss past the array; the pair has its own s1, s2 and
-# vss risers at both ends, mirrored so that s1 and s2 see the same wiring.
+# channels carry s1, s2, vdd, vbn and vss past the array. The pair has its own s1 and s2
+# risers at both ends with a vss riser between them, mirrored so that s1 and s2 see the
+# same wiring.
 
 def build():
     for fingers, units in ((PAIR_FINGERS, PAIR_UNITS), (TAIL_FINGERS, TAIL_UNITS), (INJ_FINGERS, INJ_UNITS),
@@ -352,12 +355,18 @@ def build():
     width = row_width("nmos", TAIL_L, finger, rows[0])
     y = array_h + 3
     tail_bottom = y
+    # The vss track shields s1 from s2, and the two swap places on every other row so that
+    # both see the same neighbours. The 0.24 um gaps to vss are kept on purpose, because the
+    # code-31 bandwidth at ss_cold leans on this source capacitance (under 1.7 GHz with 0.3 um).
+    rails = [(0.15, finger / 3 - 0.12), (finger / 3 + 0.12, 2 * finger / 3 - 0.12), (2 * finger / 3 + 0.12, finger - 0.15)]
     for r, units in enumerate(rows):
         y += 3.2
-        row = mos_row("nmos", TAIL_L, finger, units, middle - width / 2, y, ["vss", "s1", "s2"], ["vbn"], "vss", (xl, xr))
+        over = ["s1", "vss", "s2"] if r % 2 == 0 else ["s2", "vss", "s1"]
+        row = mos_row("nmos", TAIL_L, finger, units, middle - width / 2, y, over, ["vbn"], "vss", (xl, xr),
+                      {"s1": (xl + 9, xr - 9), "s2": (xl + 9, xr - 9)}, rails)
         if r == 0:
             pin("vbn", 3, xl, y - 1.2, xl + 1, y - 0.7)
-            pin("vss", 3, xl, y + 0.15, xl + 1, y + finger / 3 - 0.15)
+            pin("vss", 3, xl, y + rails[1][0], xl + 1, y + rails[1][1])
         y = row["top"] + 0.4
     tail_top = y
 
@@ -367,16 +376,17 @@ def build():
     width = row_width("nmos", PAIR_L, finger, units)
     left, right = middle - width / 2, middle + width / 2
     y_pair = y + 4.2
+    # outn kept clear of the gate tracks below, to match outp
+    rails = [(0.45, 1.25), (1.55, 2.3), (finger - 2.3, finger - 1.55), (finger - 1.25, finger - 0.45)]
     mos_row("nmos", PAIR_L, finger, units, left, y_pair, ["outn", "s1", "s2", "outp"], ["gp", "gn"], "vss",
-            (left - 4.5, right + 4.5))
-    pitch = finger / 4
+            (left - 4.5, right + 4.5), None, rails)
     for k in (0, 3):
-        pin(("outn", "outp")[k // 3], 3, left - 4.5, y_pair + k * pitch + 0.15, left - 3.5, y_pair + (k + 1) * pitch - 0.15)
+        pin(("outn", "outp")[k // 3], 3, left - 4.5, y_pair + rails[k][0], left - 3.5, y_pair + rails[k][1])
     pin("gp", 3, left - 4.5, y_pair - 1.2, left - 3.5, y_pair - 0.7)
     pin("gn", 3, left - 4.5, y_pair - 2.1, left - 3.5, y_pair - 1.6)
-    for x, net in ((left - 1.2, "s1"), (left - 2.4, "s2"), (right + 1.2, "s2"), (right + 2.4, "s1")):
-        riser(net, x, tail_bottom if net == "s2" else array_h - 3, y_pair + finger)
-    for x in (left - 3.6, right + 3.6):
+    for x, net in ((left - 1.2, "s1"), (left - 3.6, "s2"), (right + 1.2, "s2"), (right + 3.6, "s1")):
+        riser(net, x, tail_bottom, y_pair + finger)
+    for x in (left - 2.4, right + 2.4):
         riser("vss", x, tail_bottom, y_pair)
 
     ea_left = right + 12
@@ -406,9 +416,11 @@ def build():
     width = row_width("pmos", INJ_L, finger, units)
     y_inj = max(y_load + LOAD_L + 4.5, y_ea + EA_W / EA_FINGERS + 4.0)
     near = (middle - width / 2 - 1, middle + width / 2 + 1)
+    # outputs held off the vcmfb gate track and the row edge alike
+    rails = [(0.6, 1.6), (finger / 2 - 0.6, finger / 2 + 0.6), (finger - 1.6, finger - 0.6)]
     inj = mos_row("pmos", INJ_L, finger, units, middle - width / 2, y_inj, ["outn", "vdd", "outp"], ["vcmfb"], "vdd", (xl, xr),
-                  {"outn": near, "outp": near})
-    pin("vdd", 3, xl, y_inj + finger / 3 + 0.15, xl + 1, y_inj + 2 * finger / 3 - 0.15)
+                  {"outn": near, "outp": near}, rails)
+    pin("vdd", 3, xl, y_inj + rails[1][0], xl + 1, y_inj + rails[1][1])
     for x, net in ((middle - 3.5, "outn"), (middle + 3.5, "outp")):
         riser(net, x, y_pair, y_inj + finger)
     for x in (middle - 7.5, middle + 7.5):
@@ -442,9 +454,9 @@ def build():
     for side in (-1, 1):
         edge = 0 if side < 0 else array_w
         riser("s1" if side < 0 else "s2", edge + side * 1.5, 0, tail_top)
-        riser("s2" if side < 0 else "s1", edge + side * 3.0, 0, tail_top)
-        riser("vdd", edge + side * 4.5, array_h / 2 - 3, top_y if side > 0 else y_cc + 6)
-        riser("vbn", edge + side * 6.0, tail_bottom, top_y if side > 0 else tail_top)
+        riser("s2" if side < 0 else "s1", edge + side * 4.0, 0, tail_top)
+        riser("vdd", edge + side * 6.0, array_h / 2 - 3, top_y if side > 0 else y_cc + 6)
+        riser("vbn", edge + side * 7.5, tail_bottom, top_y if side > 0 else tail_top)
         riser("vss", edge + side * 9.5, array_h / 2 - 3, top_y if side > 0 else tail_top)
 
 
