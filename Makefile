@@ -45,7 +45,10 @@ doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/
 	$(PYTHON) scripts/gainbudget.py -o $@
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/pfd_core.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

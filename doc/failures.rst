@@ -124,3 +124,29 @@ too close to the 1.5 GHz row once the core is extracted.
 
 Fix: 34 fF per half (4.6 um MIMs), for 1.81 GHz at ff_cold. The peak is about 1.7 dB, over our own
 1 dB criterion, which stays open in signoff/pending, because the bandwidth row binds.
+
+Extracted gate load
+-------------------
+
+On the first extraction of the drawn core, code 31 lost 0.25 to 0.5 dB at 10 MHz against the
+schematic (ac bench at ff_cold and 105 C: 6.06 dB extracted, 6.31 dB schematic), and function fell
+to 5.81 dB at ff_hot (hd3 bench). The gate attenuation had grown from -1.3 to -1.56 dB at code 31.
+Magic extracts each of the pair's 60 fingers as its own device, and the kit's model gives every
+instance about 2 fF of gate capacitance of its own (5.7 fF per finger for single-finger devices
+against 3.7 fF for one 60-finger device, a plain ngspice ac run of the pair alone), on top of the
+extracted wiring of gp and gn.
+
+Fix: 5 pF coupling capacitors in place of 3.9 pF, which brought code 31 back to 6.16 dB at ff_hot
+and 105 C (ac bench on the extracted core).
+
+Slow extracted netlist
+----------------------
+
+The extracted core holds about 1,000 instances, one for each finger and unit, and one ac run of
+every code took 86 s against 13 s for the same circuit with its repeated instances folded into m.
+A first fold into multi-finger devices (ng) changed the gain by 0.5 dB, because the kit's model
+gives each instance its own gate capacitance whatever its finger count. Folding into m keeps every
+instance as it is and gave the same figures to the last printed digit (ac bench at ff_cold and
+105 C).
+
+Fix: layout/merge.py folds into m only, and both configurations simulate the folded netlist.

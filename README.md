@@ -73,32 +73,59 @@ signed off. Every miss is listed in signoff/pending.
 
 ## Use
 
-The tools are ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3.11 with numpy and pytest, and `signoff`. The project needs `signoff`: it runs every bench
-at every corner and judges each figure against the locked limits. Only a last line of
-SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
+The tools are ngspice 45 with the kit's OSDI models, KLayout 0.30, Magic and netgen, the IHP SG13G2
+kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and `signoff`. The project needs
+`signoff`: it draws no conclusion of its own, but runs every bench at every corner on the extracted
+core, checks the layout's DRC and LVS, and judges each figure against the locked limits. Only a last
+line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and SIGNOFF FAIL means that something failed that is not.
 
-Run the driver's benches at tt:
+Run the driver's benches at tt, which draws and extracts the core first:
 
     make tt
 
-Pass the tests of the measurement code:
+Every bench runs and prints its figures, and the benches with a missed row are listed at the end.
+Pass the tests of the measurement and netlist code:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make headroom` regenerates the headroom tables in doc/.
+| Target | What it does |
+|---|---|
+| `make layout` | draws pfd_core (build/layout/pfd_core.gds) and its picture, doc/pfd_core_layout.png |
+| `make extract` | extracts the drawn core through signoff and folds its repeated fingers (build/extracted/) |
+| `make signoff` | the whole sign-off of both configurations |
+| `make headroom` | the headroom tables in doc/ |
+| `make budget` | the gain budget table, doc/gain_budget.rst |
+
 `.ci/run` installs what it needs, builds, runs the tests and the whole sign-off, and prints
 signoff/pending and the sign-off wall time.
+
+## Layout
+
+pfd_core is drawn by layout/pfd_core.py from the kit's PCells. The degeneration units stand in one
+mirrored row with a dummy at each end, the tails in four interdigitated rows with dummies, the pair
+as a common-centroid row with dummies, and the loads side by side above it with the injection row
+and the error amplifier. The input coupling network (pfd_couple), the sense resistors and the bias
+stay schematic leaves. signoff/pfd_core.toml checks DRC and LVS and simulates the core's one row on
+the extracted netlist.
+
+Magic extracts every finger and unit as its own instance, about 1,000 of them. layout/merge.py folds
+instances with the same nodes and parameters into one with m, which the kit's models multiply, so
+the folded netlist is the same circuit and simulates about six times faster. Both configurations
+simulate it (the `extracted` key). The kit draws the mismatch of an m group once, as it does for the
+schematic's fingered devices.
+
+![pfd_core](doc/pfd_core_layout.png)
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | pfd_core, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
-| benches/ | ngspice testbenches (hd3, ac, cm, cm_op, cmloop, noise, offset, startup) and their harness |
+| cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
+| layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
+| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup) and their harness |
 | pfdmeas/ | coherent-FFT harmonic extractor and Tian-probe loop-gain reduction, the post scripts of hd3 and cmloop |
-| scripts/ | the headroom table generator |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, design failures and the generated headroom tables |
-| tests/ | tests of pfdmeas; inputs written here are in tests/cases |
+| scripts/ | the headroom and gain budget table generators |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | design review, design failures, the generated tables and the layout picture |
+| tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, planted faults in tests/faults |
