@@ -1,10 +1,10 @@
 CONFIG := signoff/pomflashdriver.toml
-BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup
+BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup model
 CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: all tt test headroom budget extract signoff clean
+.PHONY: all tt test headroom budget extract plots model-sweep results signoff clean
 
 # NETLIST CHECK
 # Every cell and the top level must load and reach an operating point at tt, with the core
@@ -18,13 +18,18 @@ build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/
 	touch $@
 
 # MAIN JOB
-# Every bench runs even where a row misses, and the misses are listed at the end.
+# Every bench runs even where a row misses, and the misses are listed at the end. A bench that
+# fails without a missed row (a crash, a failed measurement) stops the job with an error.
 tt: all
-	@missed=""; \
+	@missed=""; broken=""; \
 	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1; status=$$?; \
+	  cat build/tt_$$bench.log; \
+	  if grep -q "^row .*missed" build/tt_$$bench.log; then missed="$$missed $$bench"; \
+	  elif [ $$status -ne 0 ]; then broken="$$broken $$bench"; fi; \
 	done; \
-	if [ -n "$$missed" ]; then echo "tt: rows missed in:$$missed (see signoff/pending)"; else echo "tt: every row met"; fi
+	if [ -n "$$missed" ]; then echo "tt: rows missed in:$$missed (see signoff/pending)"; else echo "tt: every row met"; fi; \
+	if [ -n "$$broken" ]; then echo "tt: benches that failed to run:$$broken"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q
@@ -44,6 +49,17 @@ budget: doc/gain_budget.rst
 doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/harness.inc
 	$(PYTHON) scripts/gainbudget.py -o $@
 
+# DATASHEET CURVES AND MODEL RECORDS
+# matplotlib draws the curves; it is needed here only, not by the sign-off.
+plots: build/extracted/pfd_core_folded.spice
+	$(PYTHON) scripts/plots.py -o doc/plots
+
+model-sweep: build/extracted/pfd_core_folded.spice
+	$(PYTHON) scripts/model_sweep.py -o doc/model_sweep.rst --plot doc/plots/hd3_swing.png
+
+results:
+	$(PYTHON) scripts/results.py -o doc/results.rst
+
 signoff: all
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
@@ -52,6 +68,8 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+include model/Makefile.inc
 
 # LAYOUT
 # The PCells of SG13_dev need the KLayout application with the kit on KLAYOUT_PATH.

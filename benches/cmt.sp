@@ -1,4 +1,4 @@
-cmt: input common-mode and supply transfer to the output common mode at 245 MHz, codes 0 and 31
+cmt: common-mode and supply transfer to the output common mode and input capacitance at 245 MHz
 .param code=0
 .include harness.inc
 vsigp sigp 0 dc 0.9 ac 0
@@ -12,6 +12,7 @@ xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
 .control
 set icm_worst = -1000
 set supply_worst = -1000
+set cin_worst = 0
 
 * worst of codes 0 and 31, each source alone with unit amplitude
 foreach transfercode 0 31
@@ -24,6 +25,16 @@ foreach transfercode 0 31
   if icm > $icm_worst
     set icm_worst = $&icm
   end
+  destroy all
+
+  * differential drive, for the capacitance seen at inp behind the 50 ohm source
+  alter @vsign[acphase] = 180
+  ac lin 1 245e6 245e6
+  let cin = 1e15 * imag(-i(vsigp) / v(inp)) / (2 * pi * 245e6)
+  if cin > $cin_worst
+    set cin_worst = $&cin
+  end
+  alter @vsign[acphase] = 0
   destroy all
 
   alter @vsigp[acmag] = 0
@@ -39,5 +50,6 @@ foreach transfercode 0 31
 end
 echo "icm_to_ocm_db = $icm_worst"
 echo "supply_to_ocm_db = $supply_worst"
+echo "cin_ff = $cin_worst"
 .endc
 .end

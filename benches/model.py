@@ -30,7 +30,7 @@ SLOW_HZ = 10e6  # transfer sweep, well above the 0.1 MHz input high-pass
 SLOW_SETTLE = 2  # cycles
 SLOW_CYCLES = 4
 SLOW_SAMPLES = 256  # a cycle
-OVERDRIVE = 1.3  # transfer sweep against the input for 500 mVppd out
+OVERDRIVE = 1.0  # transfer sweep against the input for 500 mVppd out
 FAILURE = re.compile(r"error|failed|aborted|too small|singular|not found", re.IGNORECASE)
 
 

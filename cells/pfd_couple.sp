@@ -3,8 +3,8 @@
 * COUPLING CAPACITORS
 * The pair's gates sit at vgcm from the replica bias, not at the 0.9 V input common mode,
 * because a DC-coupled gate leaves no drain and tail headroom at every corner together.
-xcinp inp gp cap_cmim w=56u l=56u                    ; 5 pF, ten times the gate with its extracted wiring
-xcinn inn gn cap_cmim w=56u l=56u
+xcinp inp gp cap_cmim w=62u l=62u                    ; 6.2 pF, ten times the gate with its extracted wiring
+xcinn inn gn cap_cmim w=62u l=62u
 
 * GATE BIAS
 * rhigh keeps 390 k short, and the high-pass corner sits near 0.1 MHz, a decade below the noise band.

@@ -23,7 +23,7 @@ Findings
      - The gain law used bare RL. Pair output resistance (gm r_o near 14 here), sense resistors, injection r_o and tail conductance load the outputs, and A(31) fell short at the hot corners.
      - blocker
      - R_out = RL || Rcm || r_o,inj || r_out,pair in the law, the tail conductance counted in G0, and G0/Gu set from five-corner runs (10 fixed units, the tails adding about five more).
-     - ac bench: gain_code0, gain_code31, gain_step_min and gain_step_max rows at five corners and three temperatures. gain_code0 and gain_code31 are still open (signoff/pending).
+     - ac bench: gain_code0, gain_code31, gain_step_min and gain_step_max rows at five corners and three temperatures. gain_code0 is open (signoff/pending, R11).
    * - R2
      - The pair's drain window closes at ff_hot with a DC-coupled input (Vgd 0.44 V at the code-31 crest).
      - blocker
@@ -33,22 +33,22 @@ Findings
      - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
      - blocker
      - Injection and pair sized against the output budget, and a MIM across each half of every degeneration unit, whose zero lifts the output pole at every code (R12).
-     - bandwidth row at five corners and three temperatures (1.60 GHz worst, ff_cold at -20 C). The extracted-core bandwidth waits for the layout (pending).
+     - bandwidth row at five corners and three temperatures on the extracted core (1.68 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
    * - R4
      - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
      - serious
-     - Cc of 2.4 pF, a small error-amplifier input pair (16 um, L = 0.5 um) so that the sense pole stays high, and Rcm of 19.4 k.
-     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (60.8 deg worst, ff_cold).
+     - A small error-amplifier input pair (16 um, L = 0.5 um) so that the sense pole stays high, and Rcm of 19.4 k. Cc went from 2.4 to 4.7 pF once the core was extracted (doc/failures.rst).
+     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (62.2 deg worst, ff_cold, extracted core).
    * - R5
      - Tails starve at the code-0 troughs and the outputs show common-mode spikes that a DC sweep or a period mean hides.
      - serious
      - cm_err is the worst instantaneous error over the slow full-swing sweep at every code and over whole tone cycles at codes 0 and 31. The tails are long and near weak inversion.
-     - cm bench and cm_error row at five corners (10.6 mV worst, ss_hot).
+     - cm bench and cm_error row at five corners (11.9 mV worst, ss_hot, extracted core).
    * - R6
      - The mismatch row reran the whole cm bench with its tones, beyond the CI time.
      - serious
      - cm_op carries the mismatch row, and every transient is sized by cycles and steps.
-     - .ci/run prints the wall time of the whole sign-off run, and the README reports it.
+     - .ci/run prints the wall time of the whole sign-off run of both configurations, and the README reports it.
    * - R7
      - The error amplifier's output floor sets the injection width.
      - serious
@@ -63,7 +63,7 @@ Findings
      - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
      - minor
      - Long-L tails and injection devices.
-     - offset bench, offset_stretch row over 30 samples: 4.11 mV sigma, printed unmet (pending).
+     - offset bench, offset_stretch row over 30 samples: 4.70 mV sigma on the extracted core, printed unmet (signoff/pending).
    * - R10
      - signoff reads a small mV figure as a missing unit prefix.
      - minor
@@ -73,23 +73,23 @@ Findings
    * - R11
      - The pair's and tails' output conductance narrows the code range. gm/gds of the pair is 11 to 16, and the tails add about five units to G0.
      - blocker
-     - Three attempts aimed at the gds term, the tails and the weights (doc/failures.rst). Seventeen units on g4 and 300 ohm loads were kept. gain_code31 and function now hold at every corner, and gain_code0 misses by 0.94 dB at ss_cold and -20 C.
+     - Three attempts aimed at the gds term, the tails and the weights (doc/failures.rst). Seventeen units on g4 and 300 ohm loads were kept. gain_code31 and function now hold at every corner, and gain_code0 misses by 1.04 dB at ss_cold and -20 C on the extracted core.
      - ac bench, gain rows at five corners and three temperatures; doc/gain_budget.rst (make budget) lists gm, gds and gmb of pair and tails, the gate attenuation and the gains of codes 0 and 31 at every corner at -20 and 105 C. gain_code0 is open in signoff/pending.
    * - R12
      - A fixed capacitor between the sources put the zero at G/C, so code 0 peaked 2.7 to 3.8 dB.
      - serious
-     - A MIM across each rppd half of every unit (34 fF), switched with the unit. The tails' drain capacitance still peaks the low codes.
-     - ac bench prints peak_db and flat245_db over every code. Our criteria are peak_db at most 1 dB and flat245_db within 0.3 dB. peak_db is open in signoff/pending.
+     - A MIM across each rppd half of every unit (26 fF), switched with the unit. The tails' drain capacitance and the source wiring still peak the low codes by up to 3.3 dB on the extracted core.
+     - ac bench prints peak_db and flat245_db over every code. Our criteria are peak_db at most 1 dB and flat245_db within 0.3 dB. Both are open in signoff/pending (peak-db).
    * - R13
      - Split tails give no common-mode rejection of their own, so input common-mode and supply tones reach the output common mode at about 0 dB above 100 MHz.
      - minor
      - None in the topology. The track-and-hold must keep its common-mode ripple at 245 MHz below the flash's tolerance, because it reaches the outputs almost unattenuated.
-     - cmt bench prints icm_to_ocm_db and supply_to_ocm_db at 245 MHz, worst of codes 0 and 31, at every corner.
+     - cmt bench prints icm_to_ocm_db and supply_to_ocm_db at 245 MHz, worst of codes 0 and 31 (-1.2 to +1.9 dB and -0.8 to -0.6 dB over the corners on the extracted core, signoff sim at each corner); doc/datasheet.rst states the requirement.
    * - R14
      - The headroom criterion has no solution at 105 C, because moving the sources trades the pair's Vds against the tails' one for one.
      - minor
      - A lower tail V* would need wider tails and more source capacitance, which R12 forbids, so the criterion stays an open own row.
-     - doc/headroom.rst (make headroom); hd3 and cm_error rows on the extracted core.
+     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-53.4 dBc and 11.9 mV worst).
    * - R15
      - 100 k and 3.9 pF put the high-pass corner near the 1 MHz start of the noise band.
      - minor
@@ -142,8 +142,10 @@ Changes to the plan
 These came out of the first simulations and were reviewed with the first circuit (R11 to R17).
 
 - The inputs are AC-coupled (Plan B), as above, through pfd_couple, which stays a schematic leaf
-  beside the drawn core. The high-pass corner is near 0.08 MHz (390 k of rhigh with 3.9 pF).
+  beside the drawn core. The high-pass corner is 35 to 94 kHz (390 k of rhigh with 6.2 pF).
 - Each degeneration unit carries its own MIM across each rppd half in place of one capacitor
   between the sources, so the zero stays put as the code changes.
 - The g4 group has seventeen units, one over binary, for range within the step limit.
+- The coupling capacitors grew to 6.2 pF and Cc to 4.7 pF for the extracted gate load and the
+  extracted loop (doc/failures.rst).
 - vcmfb is one node inside pfd_core, and the loop-gain probe sits at cms.

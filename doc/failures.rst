@@ -150,3 +150,62 @@ instance as it is and gave the same figures to the last printed digit (ac bench 
 105 C).
 
 Fix: layout/merge.py folds into m only, and both configurations simulate the folded netlist.
+
+MIM spacing in the degeneration row
+-----------------------------------
+
+When the unit MIMs shrank from 4.6 to 3.7 um, the column pitch of the degeneration row followed to
+5.2 um, and the kit's DRC found 86 TM1.b errors (signoff run of signoff/pfd_core.toml). The PCell
+draws the top plate 3.78 um wide, which left less than the 1.64 um TopMetal1 spacing between
+columns.
+
+Fix: the pitch is set by the drawn top plate, 5.5 um, which makes the row about 13 um wider.
+
+Source parasitics of the first layout
+-------------------------------------
+
+The first layout ran the pair's s1 and s2 tracks side by side and put 203 fF between them, with
+281 fF from s1 and 163 fF from s2 to vss (Magic's extraction). The fixed s1-s2 capacitance brings
+back the code-dependent zero that the unit MIMs were meant to remove, and the imbalance turns
+common mode into differential signal. Code 0 peaked by 3.4 to 4.0 dB (ac bench at every corner).
+
+Fix: vss runs between s1 and s2 in the tail rows, and the two swap places on alternate rows, so s1
+and s2 each see 455 fF to ground within 0.3 %, and 34 fF between them. The peak fell to 3.0 dB at
+ss_cold. The rest is the tails' own drain capacitance. Removing more source capacitance also took
+bandwidth at code 31 (1.55 GHz at ss_cold with the least), so the layout keeps the present tracks,
+and the peak stays open in signoff/pending.
+
+Common-mode phase margin after extraction
+-----------------------------------------
+
+With the core extracted, the common-mode loop's phase margin fell from 60.9 to 51.9 deg at ff_cold
+(signoff run of the models configuration), under the 55 deg row. Extraction put about 160 fF on
+vcmfb and more on the mirror node of the error amplifier, whose diode-connected PMOS makes a pole
+near 200 MHz, against a unity-gain frequency of 70 MHz.
+
+Fix: Cc from 2.4 to 4.7 pF (56 um MIM). The unity-gain frequency fell to 50 MHz at ff_cold and the
+margin rose to 62.6 deg (cmloop bench). A 3.5 pF step gave 57.6 deg, too close to the row.
+
+Function against bandwidth on the extracted core
+------------------------------------------------
+
+With 5 pF coupling and 22 fF unit MIMs the function row held by only 0.01 dB at ff_hot (6.01 dB,
+hd3 bench) while the bandwidth was 1.61 GHz at ff_cold and -20 C. Larger coupling alone (6.2 pF)
+gave 6.24 dB but took the bandwidth to 1.57 GHz, because the gate network loads the 50 ohm source
+more.
+
+Fix: 6.2 pF coupling and 26 fF unit MIMs (4 um), for 6.25 dB at ff_hot and 1.68 GHz at ff_cold
+(hd3 and ac benches on the extracted core). The peak at the low codes rose to about 2.9 dB, and
+gain_code0 to +1.04 dB at ss_cold and -20 C (last whole sign-off run).
+
+Model HD3 read high
+-------------------
+
+With the cubic fitted over a slow transfer sweep to 1.3 times the input of 500 mVppd, the model read
+HD3 2.1 to 2.4 dB above the transistors at tt, ss_cold and ff_hot (model bench). A fit of x, x^3
+and x^5 to the same record found a fifth-order term of about 10 /V^4, which the lone cubic folds
+into c3 when the sweep runs past the swing that the model is used at.
+
+Fix: the sweep spans exactly the input of 500 mVppd out, the range over which the cubic stands
+for the transfer. The difference fell to 0.5 dB at tt and 1.1 dB at ss_cold. The cubic is still
+fitted to the slow sweep and never to the 245 MHz record.

@@ -12,10 +12,10 @@ EA_W, EA_L, EA_FINGERS, EA_UNITS = 16, 0.5, 4, 2
 EA_TAIL_W, EA_TAIL_L, EA_TAIL_FINGERS = 50, 1.0, 10
 MIRROR_W, MIRROR_L, MIRROR_FINGERS, MIRROR_UNITS = 24, 1.0, 4, 2
 LOAD_W, LOAD_L = 4, 4.4
-CC_W, CC_L = 40, 40
+CC_W, CC_L = 56, 56
 UNIT_R_W, UNIT_R_L = 1, 9
 UNIT_SW_W, UNIT_SW_L = 4, 0.13
-UNIT_C_W, UNIT_C_L = 3.7, 3.7
+UNIT_C_W, UNIT_C_L = 4.0, 4.0
 GROUPS = [("vdd", 10), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 17)]  # switch gate, units
 
 DUMMY_FINGERS = 2

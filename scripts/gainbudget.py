@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from headroom import MODELS, ROOT, corners, header  # noqa: E402
+from rst import simple_table  # noqa: E402
 
 TEMPERATURES = (-20, 105)
 CODES = (0, 31)
@@ -83,10 +84,7 @@ def main():
                                 + [f"{get(f'tail_{q}') * 1e3:.2f}" for q in QUANTITIES]
                                 + [f"{get('attenuation'):.3f}", f"{get('gain_db'):+.2f}"])
                 print(f"gainbudget: {corner['name']} {temp} C done", file=sys.stderr)
-    widths = [max(len(row[i]) for row in rows + [heads]) for i in range(len(heads))]
-    rule = "  ".join("=" * width for width in widths)
-    table = [rule, "  ".join(head.ljust(width) for head, width in zip(heads, widths)), rule]
-    table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    table = simple_table(heads, rows)
     lines = [
         "Gain budget",
         "===========",
@@ -98,7 +96,7 @@ def main():
         "the pair's differential gate voltage over the differential input at 10 MHz, and the gain is",
         "the differential gain at 10 MHz.",
         "",
-    ] + table + [rule, ""]
+    ] + table + [""]
     Path(arguments.output).write_text("\n".join(lines))
 
 

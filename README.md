@@ -45,36 +45,51 @@ SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 v
 
 ## Results
 
-Figures from the last whole sign-off run, `signoff run signoff/pomflashdriver.toml` (signoff 1.6c),
-on the schematic with estimated wire loads. The core is not drawn yet, so no figure is extracted.
-The run took 31 s on 8 cores (3 min 41 s of CPU). Its verdict is SIGNOFF OPEN, so the driver is not
-signed off. Every miss is listed in signoff/pending.
+Figures from the last whole sign-off run, `make signoff` (signoff 1.6c, `signoff run` of
+signoff/pomflashdriver.toml and of signoff/pfd_core.toml). Every bench simulates the extracted core
+(pfd_core, drawn) with the three schematic leaves around it (pfd_couple, pfd_cmsense, pfd_bias,
+which have no layout), so signoff labels these figures "on the schematic". model_hd3 compares the
+Verilog-A model with that same netlist, and core_bandwidth is the analog configuration's row on
+the extracted core. The models configuration ends SIGNOFF OPEN, so the driver is not signed off,
+and the core's configuration ends SIGNOFF PASS. On 8 cores the two runs took about 5 and 1.5
+minutes. doc/results.rst has every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 6.20 dB | tt | met |
-| function | ≥ 6 dB | 5.47 dB | ff_hot | missed |
-| hd3 | ≤ −40 dBc | −53.2 dBc | ff_cold | met (also the −46 dBc stretch) |
-| bandwidth (code 31) | ≥ 1.5 GHz | 1.60 GHz | ff_cold, −20 C | met |
-| gain_code0 | ≤ 0 dB | +0.38 dB | ss_cold, −20 C | missed |
-| gain_code31 | ≥ 6 dB | 5.59 dB | ff_hot, 105 C | missed |
-| gain_step_min | ≥ 0.01 dB | 0.099 dB | ff_hot, 105 C | met |
-| gain_step_max | ≤ 0.5 dB | 0.456 dB | ff_hot, 105 C | met |
+| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 6.98 dB | tt | met |
+| function | ≥ 6 dB | 6.25 dB | ff_hot | met |
+| hd3 | ≤ −40 dBc | −53.4 dBc | ff_cold | met (also the −46 dBc stretch) |
+| bandwidth (code 31) | ≥ 1.5 GHz | 1.68 GHz | ff_cold, −20 C | met |
+| core_bandwidth (analog configuration) | ≥ 1.5 GHz | 1.68 GHz | ff_cold, −20 C | met |
+| gain_code0 | ≤ 0 dB | +1.04 dB | ss_cold, −20 C | missed, out of reach (signoff/pending) |
+| gain_code31 | ≥ 6 dB | 6.38 dB | ff_hot, 105 C | met |
+| gain_step_min | ≥ 0.01 dB | 0.095 dB | ff_hot, 105 C | met |
+| gain_step_max | ≤ 0.5 dB | 0.453 dB | ff_hot, 105 C | met |
 | noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.286 mV | ss_cold | met |
-| cm_error | ≤ 20 mV | 10.6 mV | ss_hot | met |
-| cm_phase_margin | ≥ 55 deg | 60.8 deg | ff_cold | met |
-| startup | ≤ 20 mV | 3.97 mV | ss_cold | met |
+| cm_error | ≤ 20 mV | 11.9 mV | ss_hot | met |
+| cm_phase_margin | ≥ 55 deg | 62.2 deg | ff_cold | met |
+| startup | ≤ 20 mV | 4.24 mV | ss_cold | met |
 | power | ≤ 13 mW | 7.35 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.05 mV | tt | met |
-| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.103 dB | tt | met |
-| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.449 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 4.11 mV | tt | missed (stretch) |
-| model_hd3 | ≤ 3 dB | none | | the model is not built |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.67 mV | tt | met |
+| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.098 dB | tt | met |
+| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.444 dB | tt | met |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 4.70 mV | tt | missed (stretch) |
+| model_hd3 | ≤ 3 dB | 1.12 dB | ss_cold | met |
+
+The core passes DRC with zero errors and matches its schematic in LVS. The three planted faults are
+caught: the layout fault by LVS, the bias-diode fault by the hd3 row and the sense-resistor fault by
+the function row.
+
+gain_code0 is out of reach with this architecture. The gain moves about 0.9 dB over temperature at
+every code, because the pair's gm falls and its gds rises when hot, and a linear conductance law
+with steps under 0.5 dB spans only about 6.5 dB. The levels were set so that code 31 and the
+function row hold at every corner. doc/failures.rst records the three attempts and the analysis.
 
 ## Use
 
-The tools are ngspice 45 with the kit's OSDI models, KLayout 0.30, Magic and netgen, the IHP SG13G2
-kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and `signoff`. The project needs
+The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen, the
+IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and `signoff`.
+matplotlib is needed only by `make plots` and `make model-sweep`. The project needs
 `signoff`: it draws no conclusion of its own, but runs every bench at every corner on the extracted
 core, checks the layout's DRC and LVS, and judges each figure against the locked limits. Only a last
 line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -96,6 +111,10 @@ Pass the tests of the measurement and netlist code:
 | `make signoff` | the whole sign-off of both configurations |
 | `make headroom` | the headroom tables in doc/ |
 | `make budget` | the gain budget table, doc/gain_budget.rst |
+| `make model` | compiles the Verilog-A model (build/model/pomflashdriver.osdi) |
+| `make model-sweep` | HD3 against output swing at codes 0, 16 and 31 and the gain of every code on the model fitted at tt (doc/model_sweep.rst) |
+| `make plots` | the datasheet curves in doc/plots/ |
+| `make results` | doc/results.rst, every row at every corner from the last whole sign-off run |
 
 `.ci/run` installs what it needs, builds, runs the tests and the whole sign-off, and prints
 signoff/pending and the sign-off wall time.
@@ -117,15 +136,28 @@ schematic's fingered devices.
 
 ![pfd_core](doc/pfd_core_layout.png)
 
+## Model
+
+model/pomflashdriver.va is the Verilog-A view for the flash channel, with the driver's ports in the
+driver's order. It holds the gain of each code, a cubic y = A(k)·(x − c3·x³) ahead of two real
+poles, and outputs at vcmref. The model bench (benches/model.py, run by signoff at every corner)
+fits it to the transistors of that corner: the gains from an ac run of every code, the poles from
+the code-31 response, and c3 from a slow transfer sweep at code 31 over the input of 500 mVppd out.
+It then runs the 245 MHz hd3 stimulus on both and prints hd3_err_db. The cubic is never fitted to
+the 245 MHz record, so the agreement is a test. pfdmeas/model.py holds the fits, with their tests.
+
+doc/datasheet.rst is the datasheet.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
 | layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
-| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup) and their harness |
-| pfdmeas/ | coherent-FFT harmonic extractor and Tian-probe loop-gain reduction, the post scripts of hd3 and cmloop |
-| scripts/ | the headroom and gain budget table generators |
+| model/ | the Verilog-A model and its make rule |
+| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup), their harness, and the model bench |
+| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction and the model's fits |
+| scripts/ | generators of the headroom, gain budget and results tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | design review, design failures, the generated tables and the layout picture |
-| tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, planted faults in tests/faults |
+| doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
+| tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, the planted faults in tests/faults |
