@@ -4,8 +4,8 @@ pomflashdriver datasheet
 pomflashdriver is the fully differential programmable-gain driver between the track-and-hold and
 the 5-bit flash of one channel of a time-interleaved wireline ADC on IHP SG13G2. It is an
 open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A 5-bit code
-switches an rppd degeneration array between the pair's sources, so the gain rises with the code
-from about 0 dB to about 7 dB. A common-mode loop holds the outputs on the 0.65 V reference at
+switches an rppd degeneration array between the pair's sources, so the gain rises with the code,
+from -0.2 to +1.0 dB at code 0 to 6.4 to 7.6 dB at code 31 over the corners. A common-mode loop holds the outputs on the 0.65 V reference at
 every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
 replica of the pair. The core is drawn and every figure of the transistors below comes from its
 extracted netlist.

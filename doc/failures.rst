@@ -137,7 +137,9 @@ against 3.7 fF for one 60-finger device, a plain ngspice ac run of the pair alon
 extracted wiring of gp and gn.
 
 Fix: 5 pF coupling capacitors in place of 3.9 pF, which brought code 31 back to 6.16 dB at ff_hot
-and 105 C (ac bench on the extracted core).
+and 105 C (ac bench on the extracted core). The unit MIMs went back from 4.6 to 3.7 um at the same
+time, because the extracted source capacitance had already lifted the bandwidth to 2.1 to 2.3 GHz
+while code 0 peaked by 3.4 to 4.0 dB.
 
 Slow extracted netlist
 ----------------------

@@ -51,8 +51,8 @@ signoff/pomflashdriver.toml and of signoff/pfd_core.toml). Every bench simulates
 which have no layout), so signoff labels these figures "on the schematic". model_hd3 compares the
 Verilog-A model with that same netlist, and core_bandwidth is the analog configuration's row on
 the extracted core. The models configuration ends SIGNOFF OPEN, so the driver is not signed off,
-and the core's configuration ends SIGNOFF PASS. On 8 cores the two runs took about 5 and 1.5
-minutes. doc/results.rst has every row at every corner.
+and the core's configuration ends SIGNOFF PASS. `.ci/run` on a fresh clone took 6 min 25 s on 8
+cores, 361 s of it in the two sign-off runs. doc/results.rst has every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -90,8 +90,8 @@ function row hold at every corner. doc/failures.rst records the three attempts a
 The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen, the
 IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and `signoff`.
 matplotlib is needed only by `make plots` and `make model-sweep`. The project needs
-`signoff`: it draws no conclusion of its own, but runs every bench at every corner on the extracted
-core, checks the layout's DRC and LVS, and judges each figure against the locked limits. Only a last
+`signoff`: it runs every bench at every corner on the extracted core, checks the layout's DRC and
+LVS, and judges each figure against the locked limits. Only a last
 line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and SIGNOFF FAIL means that something failed that is not.
 
