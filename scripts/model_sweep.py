@@ -25,28 +25,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CODES = (0, 16, 31)
 SWINGS_MVPPD = (100, 200, 300, 400, 500, 600, 700, 800)
-GAIN_CONTROL = """\
-.control
-set wr_singlescale
-set wr_vecnames
-let code = 0
-let codes = vector(32)
-let gain = vector(32)
-while code < 32
-  alter vcode = $&code
-  ac lin 1 10e6 10e6
-  let response = db(v(outp) - v(outn))
-  set value = $&response
-  setplot const
-  let gain[code] = $value
-  let codes[code] = code
-  destroy all
-  let code = code + 1
-end
-setscale codes
-wrdata model_gains.txt gain
-.endc
-"""
 
 
 def with_code(text, code):
@@ -90,9 +68,11 @@ def main():
         (folder / "pfdmodel.lib").write_text(bench.model_card(gain_values, c3, f1, f2))
 
         # GAIN OF EVERY CODE ON THE MODEL
-        (folder / "model_gains.sp").write_text(bench.deck("sweep: model gains", header, bench.MODEL, GAIN_CONTROL))
-        bench.ngspice(folder, "model_gains")
-        model_gains = read_columns(folder / "model_gains.txt", ["codes", "gain"], min_rows=32)["gain"]
+        # The bench's own ac deck, run on the model once the fit has read the transistors' tables.
+        (folder / "model_ac.sp").write_text(bench.deck("sweep: model gains", header, bench.MODEL, bench.AC_CONTROL))
+        bench.ngspice(folder, "model_ac")
+        table = read_columns(folder / "gains.txt", ["codes", "real_part", "imag_part"], min_rows=32)
+        model_gains = 20 * np.log10(np.hypot(table["real_part"], table["imag_part"]))
 
         # HD3 AGAINST SWING
         for code in CODES:
@@ -153,7 +133,6 @@ def main():
     Path(arguments.output).write_text("\n".join(text) + "\n")
     if failures:
         print(f"model_sweep: {len(failures)} runs failed, listed in {arguments.output}", file=sys.stderr)
-
 
 
 if __name__ == "__main__":
