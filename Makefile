@@ -4,7 +4,7 @@ CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: all tt test headroom budget extract plots model-sweep results signoff clean
+.PHONY: all tt test headroom budget extract plots model-sweep results signoff crossed clean
 
 # NETLIST CHECK
 # Every cell and the top level must load and reach an operating point at tt, with the core
@@ -59,6 +59,23 @@ model-sweep: build/extracted/pfd_core_folded.spice
 
 results:
 	$(PYTHON) scripts/results.py -o doc/results.rst
+
+# CROSSED CORNERS
+# Outside CI. The short benches run once at each crossing of supply, temperature and the kit's
+# MOS, resistor and capacitor corners that the locked corners leave out, one ngspice thread a run.
+CROSSED_CONFIG := benches/crossed_corners.toml
+CROSSED := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSED_CONFIG))
+CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup
+JOBS ?= $(shell nproc)
+
+crossed: all
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	printf '%s\n' $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),$(corner).$(bench))) | \
+	  xargs -P $(JOBS) -I RUN sh -c 'corner=$${1%.*}; bench=$${1#*.}; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$1 \
+	      > build/crossed/$$1.log 2>&1; echo "exit status $$?" >> build/crossed/$$1.log' sh RUN
+	$(PYTHON) scripts/crossed.py $(CROSSED_CONFIG) build/crossed -o doc/crossed_corners.rst
 
 signoff: all
 	@status=0; \

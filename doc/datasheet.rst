@@ -99,7 +99,7 @@ Operating conditions
    * - load on each output
      - 25 fF, 30 ohm, 25 fF of wiring, then 200 fF of flash input
    * - process corners
-     - tt, ss_cold, ss_hot, ff_cold and ff_hot as locked in signoff/pomflashdriver.limits.toml, with rppd and MIM corners crossed against the MOS corner
+     - tt, ss_cold, ss_hot, ff_cold and ff_hot as locked in signoff/pomflashdriver.limits.toml, with rppd and MIM corners crossed against the MOS corner; 13 further crossings in doc/crossed_corners.rst
 
 Specification rows
 ------------------
@@ -116,6 +116,12 @@ gain_code0 misses by 1.04 dB at ss_cold and -20 C. It is held out of reach by an
 recorded attempts in doc/failures.rst. The gain moves about 0.9 dB over temperature at every
 code, and a linear conductance law with steps under 0.5 dB spans only about 6.5 dB, so holding
 code 31 above 6 dB at ff_hot and 105 C leaves code 0 above 0 dB at the cold corners.
+
+The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
+resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
+doc/crossed_corners.rst). Every row holds there except gain_code0, which misses at -20 C at all
+13, worst +1.28 dB at ss with 1.26 V and wcs passives, because the higher supply lifts both ends
+of the code range by 0.24 dB. The function row keeps 6.07 dB at ff with 1.14 V and 105 C.
 
 Other figures
 -------------

@@ -114,6 +114,22 @@ range shortfall now falls on gain_code0 alone (+0.94 dB at ss_cold and -20 C). A
 8 dB within 0.5 dB steps needs a conductance law with a nearly constant step in dB, which a single
 binary-weighted parallel array cannot give. The row stays in signoff/pending with this analysis.
 
+Code 0 at the crossed corners
+-----------------------------
+
+The crossed corners (make crossed) run the short benches once at 13 crossings of supply,
+temperature and the kit's MOS, resistor and capacitor corners that the locked corners leave out.
+Every block kept working and every other row held (doc/crossed_corners.rst), but gain_code0 missed
+at -20 C at all 13, worst +1.28 dB at ss with 1.26 V and wcs resistors and capacitors, against
++1.04 dB at ss_cold. We measured the supply's share at ss, wcs and -20 C on the schematic, with an
+operating point and an ac run with a test current into the outputs. From 1.14 to 1.26 V the
+injection devices' Vds rises from 0.49 to 0.61 V and their gds falls from 0.22 to 0.13 mS, the
+half-circuit output resistance at code 0 rises from 274 to 280 ohm, and codes 0 and 31 both rise
+by 0.24 dB.
+
+Fix: none. The supply moves both codes together, so it is one more term of the corner spread that
+the code range cannot cover (previous note), and the crossings stay listed in signoff/pending.
+
 Peaking against bandwidth
 -------------------------
 

@@ -85,6 +85,14 @@ every code, because the pair's gm falls and its gds rises when hot, and a linear
 with steps under 0.5 dB spans only about 6.5 dB. The levels were set so that code 31 and the
 function row hold at every corner. doc/failures.rst records the three attempts and the analysis.
 
+Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise and startup benches once at 13
+crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that the locked
+corners leave out (benches/crossed_corners.toml), on the extracted core and without mismatch. Its
+table is doc/crossed_corners.rst. Every block works at every crossing and every row holds except
+gain_code0, which misses at -20 C at all 13, worst +1.28 dB at ss with 1.26 V and wcs passives
+(listed in signoff/pending). The thinnest margins there are the function row, 6.07 dB at ff with
+1.14 V and 105 C, and hd3, -48.2 dBc at the same crossing with wcs passives.
+
 ## Use
 
 The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen, the
@@ -115,6 +123,7 @@ Pass the tests of the measurement and netlist code:
 | `make model-sweep` | HD3 against output swing at codes 0, 16 and 31 and the gain of every code on the model fitted at tt (doc/model_sweep.rst) |
 | `make plots` | the datasheet curves in doc/plots/ |
 | `make results` | doc/results.rst, every row at every corner from the last whole sign-off run |
+| `make crossed` | the short benches at the crossed corners, outside CI (doc/crossed_corners.rst) |
 
 `.ci/run` installs what it needs, builds, runs the tests and the whole sign-off, and prints
 signoff/pending and the sign-off wall time.
@@ -155,9 +164,9 @@ doc/datasheet.rst is the datasheet.
 | cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
 | layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
 | model/ | the Verilog-A model and its make rule |
-| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup), their harness, and the model bench |
+| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup), their harness, the model bench and the crossed corners |
 | pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction and the model's fits |
-| scripts/ | generators of the headroom, gain budget and results tables, the datasheet curves and the model sweep |
+| scripts/ | generators of the headroom, gain budget, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
 | tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, the planted faults in tests/faults |
