@@ -113,9 +113,10 @@ on the extracted core alone, and model_hd3 compares the Verilog-A model with the
 .. include:: results.rst
 
 gain_code0 misses by 1.04 dB at ss_cold and -20 C. It is held out of reach by analysis and three
-recorded attempts in doc/failures.rst. The gain moves about 0.9 dB over temperature at every
-code, and a linear conductance law with steps under 0.5 dB spans only about 6.5 dB, so holding
-code 31 above 6 dB at ff_hot and 105 C leaves code 0 above 0 dB at the cold corners.
+recorded attempts in doc/failures.rst, and a fourth, a switched output conductance trim, reached
+only +0.56 dB on the schematic at the step limit. The gain moves about 0.9 dB over temperature at
+every code, and a linear conductance law with steps under 0.5 dB spans only about 6.5 dB, so
+holding code 31 above 6 dB at ff_hot and 105 C leaves code 0 above 0 dB at the cold corners.
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,

@@ -130,6 +130,29 @@ by 0.24 dB.
 Fix: none. The supply moves both codes together, so it is one more term of the corner spread that
 the code range cannot cover (previous note), and the crossings stay listed in signoff/pending.
 
+Output conductance trim
+-----------------------
+
+A fourth attempt on the code range was aimed at the output resistance, which falls with the code
+because the pair's degenerated output resistance falls as Rs does. At ss, wcs and -20 C on the
+schematic the half-circuit output resistance is 274 ohm at code 0 and 239 ohm at code 31 (the
+same operating point and ac run as in the previous note), which takes about 1.2 dB from the range. The trim was five rppd
+pairs across the outputs, 0.5 um wide and 7, 14, 28, 56 and 112 um long per half, each with a PMOS
+switch at the differential null gated by its code bit, so that they conduct while the bit is low
+and add about 0.5 mS a side at code 0 and nothing at code 31. It was run as the ac bench of the
+whole driver (signoff sim with --schematic, at each of the five locked corners) on a copy of the
+cells.
+
+- With ten fixed units, code 0 fell from +1.16 to +0.56 dB at ss_cold and -20 C, code 31 stayed at
+  6.56 dB at ff_hot and 105 C, the largest step rose from 0.455 to 0.492 dB, and the bandwidth fell
+  from 1.48 to 1.39 GHz at ff_cold and -20 C.
+- With eleven fixed units, to buy back step margin, code 0 rose again to +1.00 dB.
+
+The trim adds nearly the same increment to every step, and the first step already takes 0.455 dB
+from the conductance law, so the step limit stops it near 0.6 dB, half of what the row needs. The
+switches' junctions and the resistors' bodies also add about 20 fF to each output. It was not
+kept, and gain_code0 stays in signoff/pending.
+
 Peaking against bandwidth
 -------------------------
 

@@ -83,7 +83,8 @@ the function row.
 gain_code0 is out of reach with this architecture. The gain moves about 0.9 dB over temperature at
 every code, because the pair's gm falls and its gds rises when hot, and a linear conductance law
 with steps under 0.5 dB spans only about 6.5 dB. The levels were set so that code 31 and the
-function row hold at every corner. doc/failures.rst records the three attempts and the analysis.
+function row hold at every corner. doc/failures.rst records the three attempts, a fourth with a
+switched output conductance trim that reached +0.56 dB on the schematic, and the analysis.
 
 Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise and startup benches once at 13
 crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that the locked
