@@ -64,7 +64,7 @@ results:
 # Outside CI. The short benches run once at each crossing of supply, temperature and the kit's
 # MOS, resistor and capacitor corners that the locked corners leave out, one ngspice thread a run.
 CROSSED_CONFIG := benches/crossed_corners.toml
-CROSSED := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSED_CONFIG))
+CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSED_CONFIG))
 CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup
 JOBS ?= $(shell nproc)
 

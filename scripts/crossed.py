@@ -38,10 +38,10 @@ def read_log(path):
                 raise ValueError(f"{path}: unparsed row line: {line}")
             name, verdict, value, sense, limit, where = match.groups()
             rows[name] = (float(value), verdict, f"{'>=' if sense == 'at least' else '<='} {limit}", where)
-        elif STATUS.match(line):
-            status = int(STATUS.match(line).group(1))
-        elif FIGURE.match(line) and "=" in line:
-            for pair in FIGURE.match(line).group(3).split(", "):
+        elif match := STATUS.match(line):
+            status = int(match.group(1))
+        elif (match := FIGURE.match(line)) and "=" in line:
+            for pair in match.group(3).split(", "):
                 key, _, value = pair.partition("=")
                 figures[key] = value
     if status is None:
