@@ -1,4 +1,4 @@
-hd3: third harmonic at 500 mVppd output, code 31, coherent tone near 245 MHz
+hd3: third harmonic at 500 mVppd output, codes 31 and 0, coherent tone near 245 MHz
 .param code=31
 .param tone=245e6 cycles=7 samples=128 settle=16 substeps=8
 .param sample={cycles/(tone*samples)}
@@ -36,5 +36,19 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let supply_w = -v(vdd) * i(vsup)
 wrdata hd3.txt vout vin supply_w
+
+* the same swing at code 0, where the sources swing most
+alter vcode = 0
+ac lin 1 $&tone $&tone
+let amplitude = 0.125 / abs(v(outp) - v(outn))
+let negative = -amplitude
+alter @vsigp[sin] [ 0.9 $&amplitude $&tone ]
+alter @vsign[sin] [ 0.9 $&negative $&tone ]
+tran $&sample $&stop $&start $&maxstep
+linearize
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let supply_w = -v(vdd) * i(vsup)
+wrdata hd3_code0.txt vout vin supply_w
 .endc
 .end

@@ -80,13 +80,21 @@ def harmonics(time, vout, vin, supply_w):
     }
 
 
-def measure(folder):
-    path = Path(folder) / "hd3.txt"
+def _record(path):
     columns = read_columns(path, ["time", "vout", "vin", "supply_w"], min_rows=MIN_ROWS)
     try:
         return harmonics(**columns)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
+
+
+def measure(folder):
+    """Figures of the code-31 record, and the distortion and swing of the code-0 record."""
+    figures = _record(Path(folder) / "hd3.txt")
+    code0 = _record(Path(folder) / "hd3_code0.txt")
+    figures["hd3_code0_dbc"] = code0["hd3_dbc"]
+    figures["vout_code0_mvppd"] = code0["vout_mvppd"]
+    return figures
 
 
 if __name__ == "__main__":

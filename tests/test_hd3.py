@@ -21,19 +21,27 @@ HD2_DBC = -52.0
 GAIN = 2.0
 POWER_W = 0.012
 FIGURES = ["hd3_dbc", "hd2_dbc", "gain_db", "vout_mvppd", "power_mw", "tone_mhz"]
+COMMAND_FIGURES = FIGURES + ["hd3_code0_dbc", "vout_code0_mvppd"]
+CODE0_HD3_DBC = -38.0
+CODE0_FUNDAMENTAL = 0.24  # V, 480 mVppd
 
 
-def record(cycles=13, samples=1024, third_phase=0.7, start=40e-9):
+def record(cycles=13, samples=1024, third_phase=0.7, start=40e-9, hd3_dbc=HD3_DBC, fundamental=FUNDAMENTAL):
     index = np.arange(samples + 1)
     step = cycles / (samples * TONE_HZ)
     angle = 2 * np.pi * cycles * index / samples
-    third = FUNDAMENTAL * 10 ** (HD3_DBC / 20)
-    second = FUNDAMENTAL * 10 ** (HD2_DBC / 20)
-    vout = (FUNDAMENTAL * np.sin(angle) + second * np.sin(2 * angle + 0.3)
+    third = fundamental * 10 ** (hd3_dbc / 20)
+    second = fundamental * 10 ** (HD2_DBC / 20)
+    vout = (fundamental * np.sin(angle) + second * np.sin(2 * angle + 0.3)
             + third * np.sin(3 * angle + third_phase) + 0.002)
     vin = FUNDAMENTAL / GAIN * np.sin(angle - 0.4)
     supply_w = POWER_W + 0.003 * np.sin(2 * angle) + 0.001 * np.cos(angle)
     return {"time": start + index * step, "vout": vout, "vin": vin, "supply_w": supply_w}
+
+
+def write_records(folder, code31=None, code0=None):
+    write_wrdata(folder / "hd3.txt", code31 or record())
+    write_wrdata(folder / "hd3_code0.txt", code0 or record(hd3_dbc=CODE0_HD3_DBC, fundamental=CODE0_FUNDAMENTAL))
 
 
 def run_command(folder=None, environment=None):
@@ -93,9 +101,36 @@ def test_columns_found_by_name(tmp_path):
     columns = record()
     shuffled = {"supply_w": columns["supply_w"], "vin": columns["vin"], "time": columns["time"],
                 "vcm": np.full(len(columns["time"]), 0.65), "vout": columns["vout"]}
-    write_wrdata(tmp_path / "hd3.txt", shuffled)
+    write_records(tmp_path, code31=shuffled)
     figures = measure(tmp_path)
-    assert figures == pytest.approx(harmonics(**columns), rel=1e-9)
+    expected = harmonics(**columns)
+    expected["hd3_code0_dbc"] = CODE0_HD3_DBC
+    expected["vout_code0_mvppd"] = 2e3 * CODE0_FUNDAMENTAL
+    assert figures == pytest.approx(expected, rel=1e-6)
+
+
+# CODE-0 RECORD
+
+@pytest.mark.parametrize("code31_dbc, code0_dbc", [(-45.0, -38.0), (-38.0, -45.0)])
+def test_code0_record_in_both_orders(tmp_path, code31_dbc, code0_dbc):
+    write_records(tmp_path, record(hd3_dbc=code31_dbc), record(hd3_dbc=code0_dbc, fundamental=CODE0_FUNDAMENTAL))
+    figures = measure(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(code31_dbc, abs=0.01)
+    assert figures["hd3_code0_dbc"] == pytest.approx(code0_dbc, abs=0.01)
+    assert figures["vout_mvppd"] == pytest.approx(500.0, rel=1e-6)
+    assert figures["vout_code0_mvppd"] == pytest.approx(480.0, rel=1e-6)
+
+
+def test_missing_code0_record(tmp_path):
+    write_wrdata(tmp_path / "hd3.txt", record())
+    with pytest.raises(MeasurementError, match="hd3_code0.txt.*no such file"):
+        measure(tmp_path)
+
+
+def test_incoherent_code0_record(tmp_path):
+    write_records(tmp_path, code0=record(cycles=12, samples=1024))
+    with pytest.raises(MeasurementError, match="hd3_code0.txt: record is not coherent"):
+        measure(tmp_path)
 
 
 # COHERENCE AND RESULT FAILURES
@@ -272,29 +307,32 @@ def test_reader_duplicate_name(tmp_path):
 # COMMAND LINE
 
 def test_command_prints_figures(tmp_path):
-    write_wrdata(tmp_path / "hd3.txt", record())
+    write_records(tmp_path)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == FIGURES
+    assert list(figures) == COMMAND_FIGURES
     assert figures["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.01)
+    assert figures["hd3_code0_dbc"] == pytest.approx(CODE0_HD3_DBC, abs=0.01)
     assert figures["vout_mvppd"] == pytest.approx(500.0, rel=1e-6)
 
 
 def test_command_uses_signoff_dir(tmp_path):
-    write_wrdata(tmp_path / "hd3.txt", record())
+    write_records(tmp_path)
     result = run_command(environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["power_mw"] == pytest.approx(12.0, rel=1e-6)
 
 
-def test_command_fails_on_garbled_file(tmp_path):
-    (tmp_path / "hd3.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+@pytest.mark.parametrize("name", ["hd3.txt", "hd3_code0.txt"])
+def test_command_fails_on_garbled_file(tmp_path, name):
+    write_records(tmp_path)
+    (tmp_path / name).write_text((CASES / "wrdata_garbled.txt").read_text())
     result = run_command(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
-    assert str(tmp_path / "hd3.txt") in result.stderr
+    assert str(tmp_path / name) in result.stderr
 
 
 def test_command_fails_on_incoherent_record(tmp_path):
