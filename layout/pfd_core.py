@@ -15,11 +15,25 @@ LOAD_W, LOAD_L = 4, 4.4
 CC_W, CC_L = 56, 56
 UNIT_R_W, UNIT_R_L = 1, 9
 UNIT_SW_W, UNIT_SW_L = 4, 0.13
-UNIT_C_W, UNIT_C_L = 4.0, 4.0
-GROUPS = [("vdd", 10), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 17)]  # switch gate, units
+UNIT_C_W, UNIT_C_L = 4.0, 5.3
+GROUPS = [("vdd", 16), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]  # switch gate, units
+ATT_C_W, ATT_C_L = 9, 9
+ATT_SW_W, ATT_SW_L = 1.5, 0.13
+# Code bit of each attenuator unit, row by row from the pair's level up, outer end first. Bit k
+# has 2^k units on each gate, spread over the rows and along each row.
+ATT_ROWS = ["434243", "341434", "4240424", "341434", "434243"]
 
 DUMMY_FINGERS = 2
 OUTPUT = "build/layout/pfd_core.gds"
+
+# OUTER CHANNELS
+# Past each end of the degeneration row: s1 and s2 at 1.5 and 4 um, vdd at 6, vbn at 7.5 and the
+# code risers g0 to g4 from CODE_X on. The gate and code lanes reach LANE_END, and the vss bus lies
+# beyond them on the left; the core ends EDGE_RIGHT past the row on the right.
+CODE_X, CODE_PITCH, CODE_W = 9.0, 0.9, 0.5
+LANE_END = 13.6
+BUS_X, BUS_W = 14.5, 6.5
+EDGE_RIGHT = 16.0
 
 # LAYERS
 ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -31,13 +45,21 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell("pfd_core")
 tracks = []  # (net, level, box) of horizontal metal that risers may land on
 risers = []  # (net, box) on Metal4
+mirror_at = None  # while set, box, track and place reflect x about this vertical line
 
 
 def grid(value):
     return round(value / 0.005) * 0.005
 
 
+def reflected(x1, x2):
+    if mirror_at is None:
+        return x1, x2
+    return 2 * mirror_at - x2, 2 * mirror_at - x1
+
+
 def box(layer, x1, y1, x2, y2):
+    x1, x2 = reflected(x1, x2)
     top.shapes(ly.layer(*layer)).insert(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)))
 
 
@@ -70,12 +92,14 @@ def stack(x1, y1, x2, y2, low, high):
 def track(net, level, x1, y1, x2, y2):
     x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
     box(METAL[level], x1, y1, x2, y2)
+    x1, x2 = reflected(x1, x2)
     tracks.append((net, level, db.DBox(x1, y1, x2, y2)))
 
 
 def riser(net, x, y1, y2, width=0.8):
     box(METAL[4], x - width / 2, y1, x + width / 2, y2)
-    risers.append((net, db.DBox(x - width / 2, y1, x + width / 2, y2)))
+    x1, x2 = reflected(x - width / 2, x + width / 2)
+    risers.append((net, db.DBox(x1, y1, x2, y2)))
 
 
 def pin(net, level, x1, y1, x2, y2):
@@ -87,7 +111,10 @@ def pin(net, level, x1, y1, x2, y2):
 
 def place(name, params, x, y, rotation=0):
     cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+    trans = db.DCplxTrans(1, rotation, False, x, y)
+    if mirror_at is not None:
+        trans = db.DCplxTrans(1, 180, True, 2 * mirror_at, 0) * trans
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell
 
 
@@ -98,13 +125,28 @@ def shapes_of(cell, layer, x=0, y=0):
     return sorted(found, key=lambda b: (b.left, b.bottom))
 
 
+def tap(kind, x1, x2, y, height, net, track_x1=None):
+    """A tap strip, Metal2 over its Metal1 and a Metal3 track over both; returns its Metal1."""
+    cell = place(kind, {"w": um(grid(x2 - x1)), "l": um(height)}, x1, y)
+    metal = shapes_of(cell, METAL[1], x1, y)[0]
+    box(METAL[2], metal.left, metal.bottom, metal.right, metal.top)
+    step = 2.0
+    n = int((metal.width() - 0.4) / step)
+    for i in range(n + 1):
+        c = metal.left + 0.2 + i * step
+        vias(1, c - 0.095, metal.bottom + 0.035, c + 0.095, metal.top - 0.035)
+        vias(2, c - 0.095, metal.bottom + 0.035, c + 0.095, metal.top - 0.035)
+    track(net, 3, x1 if track_x1 is None else track_x1, metal.bottom - 0.1, x2, metal.top + 0.1)
+    return metal
+
+
 # TRANSISTOR ROWS
 # Metal3 tracks run over the fingers, one per source or drain net, and every strip reaches
 # its own track through Metal2. The tracks split the finger evenly unless rails gives their
 # edges. The gates are joined by a poly bar below the active area,
 # with the gate tracks and the tap under it.
 
-def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans=None, rails=None):
+def mos_row(kind, length, finger, units, x0, y0, over, under, tap_net, span, spans=None, rails=None):
     pmos = kind == "pmos"
     spans = spans or {}
     pitch = finger / len(over)
@@ -162,20 +204,10 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap, span, spans=N
         x1, x2 = spans.get(net, span)
         track(net, 3, x1, over_y[k][0], x2, over_y[k][1])
     for k, net in enumerate(under):
-        track(net, 3, span[0], under_y[k] - 0.25, span[1], under_y[k] + 0.25)
+        x1, x2 = spans.get(net, span)
+        track(net, 3, x1, under_y[k] - 0.25, x2, under_y[k] + 0.25)
 
-    # tap strip
-    height = 1.0 if pmos else 0.6
-    cell = place("ntap1" if pmos else "ptap1", {"w": um(grid(span[1] - span[0])), "l": um(height)}, span[0], tap_y)
-    metal = shapes_of(cell, METAL[1], span[0], tap_y)[0]
-    box(METAL[2], metal.left, metal.bottom, metal.right, metal.top)
-    step = 2.0
-    n = int((metal.width() - 0.4) / step)
-    for i in range(n + 1):
-        c = metal.left + 0.2 + i * step
-        vias(1, c - 0.095, metal.bottom + 0.035, c + 0.095, metal.top - 0.035)
-        vias(2, c - 0.095, metal.bottom + 0.035, c + 0.095, metal.top - 0.035)
-    track(tap, 3, span[0], metal.bottom - 0.1, span[1], metal.top + 0.1)
+    tap("ntap1" if pmos else "ptap1", span[0], span[1], tap_y, 1.0 if pmos else 0.6, tap_net)
     if pmos:
         box(PSD, x0 - 0.18, y0 - 0.3, x - 0.6 + 0.18, y0 + finger + 0.3)
         box(NWELL, min(x0, span[0]) - 0.31, tap_y - 0.31, max(x, span[1]) + 0.31, y0 + finger + 0.31)
@@ -245,15 +277,16 @@ def degeneration(x0, y0):
         for upper in (False, True):
             track(f"d{k}{'a' if upper else 'b'}", 3, x1, lane(k, upper) - 0.25, x2, lane(k, upper) + 0.25)
         y = gate_lane(k)
-        track(gate, 3, x0 - 8, y - 0.25, x0 + width + 8, y + 0.25)
+        track(gate, 3, x0 - LANE_END, y - 0.25, x0 + width + LANE_END, y + 0.25)
         if gate != "vdd":
-            pin(gate, 3, x0 - 8, y - 0.25, x0 - 7, y + 0.25)
+            pin(gate, 3, x0 - LANE_END, y - 0.25, x0 - LANE_END + 1, y + 0.25)
 
-    # substrate tap under the switches, taken to vss risers beyond the lanes
-    tap = place("ptap1", {"w": um(width + 22), "l": "0.6u"}, x0 - 11, y0 + tap_y)
-    tap_metal = shapes_of(tap, METAL[1], x0 - 11, y0 + tap_y)[0]
-    for end in (x0 - 10, x0 + width + 9):
-        stack(end, tap_metal.bottom, end + 1, tap_metal.top, 1, 4)
+    # substrate tap under the switches, taken to the vss bus on the left and a riser on the right
+    left = x0 - BUS_X - BUS_W
+    tap = place("ptap1", {"w": um(width + BUS_X + BUS_W + EDGE_RIGHT), "l": "0.6u"}, left, y0 + tap_y)
+    tap_metal = shapes_of(tap, METAL[1], left, y0 + tap_y)[0]
+    stack(left, tap_metal.bottom, x0 - BUS_X, tap_metal.top, 1, 4)
+    stack(x0 + width + EDGE_RIGHT - 1.5, tap_metal.bottom, x0 + width + EDGE_RIGHT - 0.5, tap_metal.top, 1, 4)
 
     for i, k in enumerate(order):
         cx = x0 + i * pitch
@@ -331,20 +364,127 @@ def degeneration(x0, y0):
     return width, height
 
 
+# INPUT ATTENUATOR
+# Two arrays of ATT_ROWS, gp's left of the core's centre line and gn's its mirror image, so that
+# both gates see the same wiring. Each unit keeps its switch and a piece of the row's n-well tap
+# under its own MIM. The bottom plates of one bit, with their switches' drains, form that bit's
+# node (a0p and the rest), joined by a lane along each row and a riser past the array's outer
+# end: the wiring's parasitics belong there, not on the gate. Each row has a code lane and a node
+# lane for each of its bits, partly beyond the plates. The top plates of the working units are
+# joined on TopMetal1 and reach the gate through one stack at the array's inner corner, below the
+# first row. A dummy ends each row, its plates and its switch on vdd, and takes both plates
+# together through a tab beyond the row.
+
+def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
+    """One array, drawn as gp's left of the centre line; with mirror_at set it is gn's."""
+    # 1.64 um of TopMetal1 between plates along a row, and room for the lanes between rows
+    pitch_x, pitch_y = grid(ATT_C_W + 1.8), grid(ATT_C_L + 3.6)
+    columns = max(len(row) for row in ATT_ROWS) + 2
+    params = {"w": um(ATT_SW_W), "l": um(ATT_SW_L), "ng": "1"}
+    switch = ly.create_cell("pmos", "SG13_dev", params)
+    source, drain = shapes_of(switch, METAL[1])
+    gate_x = shapes_of(switch, POLY)[0].center().x
+    working, node_rows = set(), {}
+    for r, row in enumerate(ATT_ROWS):
+        yr = y0 + r * pitch_y
+        first = columns - 2 - len(row)
+        bits = [None] + [int(bit) for bit in row] + [None]
+        x1, x2 = x0 + first * pitch_x, x0 + columns * pitch_x
+        tap("ntap1", x1 + 0.5, x2 - 0.5, yr + 0.8, 1.0, "vdd", vdd_x)
+        box(NWELL, x1 + 0.2, yr + 0.5, x2 - 0.2, yr + 6.0)
+        present = sorted(set(bits) - {None})
+        code_y = {bit: yr + 6.6 + 0.9 * j for j, bit in enumerate(present)}
+        node_y = {bit: yr + 6.6 + 0.9 * (j + len(present)) for j, bit in enumerate(present)}
+        for bit in present:
+            track(f"g{bit}", 3, lanes_x, code_y[bit] - 0.25, x2 - pitch_x, code_y[bit] + 0.25)
+            track(f"a{bit}{suffix}", 3, nodes_x[bit] - 0.25, node_y[bit] - 0.25, x2 - pitch_x, node_y[bit] + 0.25)
+            node_rows.setdefault(bit, []).append(node_y[bit])
+
+        for i, bit in enumerate(bits):
+            cx = x1 + i * pitch_x
+            place("cmim", {"w": um(ATT_C_W), "l": um(ATT_C_L)}, cx + 0.9, yr + 0.9)
+
+            # switch, the gate contact above it and the source down to the tap
+            sx, sy = cx + 2.0, yr + 2.6
+            place("pmos", params, sx, sy)
+            g, top_y = sx + gate_x, sy + ATT_SW_W
+            box(POLY, g - 0.065, top_y, g + 0.065, top_y + 0.61)
+            box(POLY, g - 0.18, top_y + 0.25, g + 0.18, top_y + 0.61)
+            box(CONT, g - 0.08, top_y + 0.35, g + 0.08, top_y + 0.51)
+            box(METAL[1], g - 0.13, top_y + 0.25, g + 0.13, top_y + 0.61)
+            box(METAL[1], sx + source.left, yr + 1.7, sx + source.right, sy + 0.1)
+            if bit is None:
+                box(METAL[1], sx + drain.left, yr + 1.7, sx + drain.right, sy + 0.1)
+                box(METAL[1], sx + source.left, top_y - 0.1, sx + source.right, top_y + 0.61)
+                box(METAL[1], sx + source.left, top_y + 0.25, g + 0.13, top_y + 0.61)
+                stack(cx + 7.0, yr + 0.73, cx + 8.0, yr + 1.87, 3, 5)
+                if i == 0:
+                    m5, tm, cut = (cx - 1.7, cx + 0.8), (cx - 1.7, cx + 1.5), cx - 1.1
+                else:
+                    end = cx + pitch_x
+                    m5, tm, cut = (end - 0.8, end + 1.7), (end - 1.5, end + 1.7), end + 0.68
+                box(METAL[5], m5[0], yr + 4.1, m5[1], yr + 6.7)
+                box(METAL[6], tm[0], yr + 4.1, tm[1], yr + 6.7)
+                vias(5, cut, yr + 5.19, cut + 0.42, yr + 5.61)
+                continue
+            working.add((r, first + i))
+            box(METAL[1], sx + drain.left, sy + 0.5, cx + 3.6, sy + 1.0)
+            stack(cx + 3.1, sy + 0.5, cx + 3.6, sy + 1.0, 1, 5)
+            y = node_y[bit]
+            box(METAL[2], cx + 3.2, sy + 0.5, cx + 3.5, y + 0.25)
+            vias(2, cx + 3.255, y - 0.095, cx + 3.445, y + 0.095)
+            y = code_y[bit]
+            box(METAL[2], g - 0.15, top_y + 0.25, g + 0.15, y + 0.25)
+            vias(1, g - 0.095, top_y + 0.335, g + 0.095, top_y + 0.525)
+            vias(2, g - 0.095, y - 0.095, g + 0.095, y + 0.095)
+
+    for bit, ys in node_rows.items():
+        if len(ys) > 1:
+            riser(f"a{bit}{suffix}", nodes_x[bit], min(ys) - 0.25, max(ys) + 0.25, 0.5)
+
+    # Top plates joined along each row and, in the last working column, between rows, with
+    # TopMetal1 of its least width: what lies beyond the bottom plates loads the gate.
+    last = columns - 2
+    for r, c in working:
+        cx, yr = x0 + c * pitch_x, y0 + r * pitch_y
+        if (r, c + 1) in working:
+            box(METAL[6], cx + 9.5, yr + 4.58, cx + pitch_x + 1.3, yr + 6.22)
+        if c == last and (r + 1, c) in working:
+            box(METAL[6], cx + 4.58, yr + 9.5, cx + 6.22, yr + pitch_y + 1.3)
+
+    # the gate: a stack at the inner corner, then TopMetal1 below the first row's inner dummy
+    # into its last working unit
+    xc = (stack_x[0] + stack_x[1]) / 2
+    stack(stack_x[0], gate_y - 0.5, stack_x[1], gate_y + 0.5, 3, 5)
+    vias(5, xc - 0.21, gate_y - 0.21, xc + 0.21, gate_y + 0.21)
+    cx = x0 + last * pitch_x
+    box(METAL[6], cx + 4.58, gate_y - 0.82, xc + 0.82, gate_y + 0.82)
+    box(METAL[6], cx + 4.58, gate_y - 0.82, cx + 6.22, y0 + 3.0)
+    return y0 + len(ATT_ROWS) * pitch_y
+
+
 # FLOORPLAN
 # Risers on Metal4 join the Metal3 tracks of one net wherever they cross them. The outer
-# channels carry s1, s2, vdd, vbn and vss past the array. The pair has its own s1 and s2
-# risers at both ends with a vss riser between them, mirrored so that s1 and s2 see the
-# same wiring.
+# channels carry s1, s2, vdd, vbn and the code lines past the degeneration row and the tails,
+# and the vss bus on the left. The pair has its own s1 and s2 risers at both ends, with a vss
+# and a vbn riser beside them that go on up to the error amplifier, mirrored so that s1 and s2
+# see the same wiring. The attenuator arrays stand beside the pair, and the error amplifier and
+# the compensation cap above the injection row, between the arrays.
+#
+# A track that carries more than 1 mA at ff_cold is held to half of the LEF's average limit:
+# 1 mA per um of Metal2 to Metal5, 0.5 mA per um of Metal1 and 0.2 mA per via cut.
 
 def build():
+    global mirror_at
     for fingers, units in ((PAIR_FINGERS, PAIR_UNITS), (TAIL_FINGERS, TAIL_UNITS), (INJ_FINGERS, INJ_UNITS),
                            (EA_FINGERS, EA_UNITS), (MIRROR_FINGERS, MIRROR_UNITS)):
         assert fingers % units == 0, "fingers must split evenly into units"
     assert TAIL_UNITS * 2 % TAIL_ROWS == 0
+    for k in range(5):
+        assert sum(row.count(str(k)) for row in ATT_ROWS) == 2 ** k, "bit k needs 2^k attenuator units"
 
     array_w, array_h = degeneration(0, 0)
-    xl, xr = -14, array_w + 14
+    xl, xr = -BUS_X - BUS_W, array_w + EDGE_RIGHT
     middle = array_w / 2
 
     # tails
@@ -358,85 +498,113 @@ def build():
     # The vss track shields s1 from s2, and the two swap places on every other row so that
     # both see the same neighbours. The 0.24 um gaps to vss are kept on purpose, because the
     # code-31 bandwidth at ss_cold leans on this source capacitance (under 1.7 GHz with 0.3 um).
-    rails = [(0.15, finger / 3 - 0.12), (finger / 3 + 0.12, 2 * finger / 3 - 0.12), (2 * finger / 3 + 0.12, finger - 0.15)]
+    # vss takes a row's 1.5 mA to the bus and is 1.54 um wide; s1 and s2 carry 0.74 mA a row.
+    rails = [(0.15, 1.49), (1.73, 3.27), (3.51, finger - 0.15)]
+    spans = {"s1": (-5, array_w + 5), "s2": (-5, array_w + 5), "vbn": (-LANE_END - 0.6, array_w + LANE_END + 0.6)}
     for r, units in enumerate(rows):
         y += 3.2
         over = ["s1", "vss", "s2"] if r % 2 == 0 else ["s2", "vss", "s1"]
-        row = mos_row("nmos", TAIL_L, finger, units, middle - width / 2, y, over, ["vbn"], "vss", (xl, xr),
-                      {"s1": (xl + 9, xr - 9), "s2": (xl + 9, xr - 9)}, rails)
+        row = mos_row("nmos", TAIL_L, finger, units, middle - width / 2, y, over, ["vbn"], "vss", (xl, xr), spans, rails)
         if r == 0:
-            pin("vbn", 3, xl, y - 1.2, xl + 1, y - 0.7)
-            pin("vss", 3, xl, y + rails[1][0], xl + 1, y + rails[1][1])
+            pin("vbn", 3, -LANE_END - 0.6, y - 1.2, -LANE_END + 0.4, y - 0.7)
         y = row["top"] + 0.4
     tail_top = y
 
-    # input pair and the error amplifier's tail beside it
+    # input pair, with the attenuator's gate stacks beyond its risers
     units = interdigitated(PAIR_UNITS, PAIR_FINGERS // PAIR_UNITS, ("s1", "outn", "gp"), ("s2", "outp", "gn"))
     finger = PAIR_W / PAIR_FINGERS
     width = row_width("nmos", PAIR_L, finger, units)
     left, right = middle - width / 2, middle + width / 2
     y_pair = y + 4.2
-    # outn kept clear of the gate tracks below, to match outp
-    rails = [(0.45, 1.25), (1.55, 2.3), (finger - 2.3, finger - 1.55), (finger - 1.25, finger - 0.45)]
-    mos_row("nmos", PAIR_L, finger, units, left, y_pair, ["outn", "s1", "s2", "outp"], ["gp", "gn"], "vss",
-            (left - 4.5, right + 4.5), None, rails)
+    # s1 and s2 take 3 mA to the risers at both ends, 1.54 mA to the nearer one, and outn and
+    # outp half of 3 mA to each side of their riser. Each track is 0.84 um of Metal3 with as
+    # much again beside it on another layer: Metal2 under s1 and s2, Metal5 over outn and outp,
+    # so that no two neighbours face each other twice. outn kept clear of the gate tracks
+    # below, to match outp.
+    rails = [(0.38, 1.22), (1.49, 2.33), (2.67, 3.51), (3.78, 4.62)]
+    near = (left - 6.1, right + 6.1)
+    gp_stack = (left - 8.4, left - 7.4)
+    mos_row("nmos", PAIR_L, finger, units, left, y_pair, ["outn", "s1", "s2", "outp"], ["gp", "gn"], "vss", near,
+            {"gp": (gp_stack[0], near[1]), "gn": (near[0], 2 * middle - gp_stack[0])}, rails)
+    for k, net in enumerate(["outn", "s1", "s2", "outp"]):
+        y1, y2 = y_pair + rails[k][0], y_pair + rails[k][1]
+        if net in ("s1", "s2"):
+            box(METAL[2], near[0], y1, near[1], y2)
+            continue
+        track(net, 5, left, y1, right, y2)
+        x = left + 1.0
+        while x < right - 1.0:
+            if min(abs(x - middle + 3.5), abs(x - middle - 3.5)) > 2.2:  # clear of the out risers
+                stack(x - 0.25, y1, x + 0.25, y2, 3, 5)
+            x += 4.0
     for k in (0, 3):
-        pin(("outn", "outp")[k // 3], 3, left - 4.5, y_pair + rails[k][0], left - 3.5, y_pair + rails[k][1])
-    pin("gp", 3, left - 4.5, y_pair - 1.2, left - 3.5, y_pair - 0.7)
-    pin("gn", 3, left - 4.5, y_pair - 2.1, left - 3.5, y_pair - 1.6)
-    for x, net in ((left - 1.2, "s1"), (left - 3.6, "s2"), (right + 1.2, "s2"), (right + 3.6, "s1")):
-        riser(net, x, tail_bottom, y_pair + finger)
-    for x in (left - 2.4, right + 2.4):
-        riser("vss", x, tail_bottom, y_pair)
+        pin(("outn", "outp")[k // 3], 3, near[0], y_pair + rails[k][0], near[0] + 1, y_pair + rails[k][1])
+    pin("gp", 3, near[0], y_pair - 1.2, near[0] + 1, y_pair - 0.7)
+    pin("gn", 3, near[0], y_pair - 2.1, near[0] + 1, y_pair - 1.6)
+    for x, net in ((left - 1.6, "s1"), (left - 5.0, "s2"), (right + 1.6, "s2"), (right + 5.0, "s1")):
+        riser(net, x, tail_bottom, y_pair + finger, 2.0)
+        y1, y2 = rails[1] if net == "s1" else rails[2]
+        vias(2, x - 0.95, y_pair + y1 + 0.05, x + 0.95, y_pair + y2 - 0.05)
 
-    ea_left = right + 12
-    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (DUMMY_FINGERS, None, None, None)]
-    mos_row("nmos", EA_TAIL_L, EA_TAIL_W / EA_TAIL_FINGERS, units, ea_left, y_pair, ["ea", "vss"], ["vbn"], "vss",
-            (ea_left - 2, xr))
+    # attenuator arrays beside the pair, gp's on the left and gn's mirrored on the right
+    pitch = grid(ATT_C_W + 1.8)
+    x_att = grid(left - 8.1 - (max(len(row) for row in ATT_ROWS) + 2) * pitch)
+    y_att = y_pair + 0.8
+    nodes_x = [-1.45 - 0.9 * k for k in range(5)]  # between the array and the vdd riser
+    assert x_att + 7.0 > nodes_x[0] + 0.5, "node risers must clear the outer dummy's vdd stack"
+    for gate_y, mirror_at, suffix in ((y_pair - 0.95, None, "p"), (y_pair - 1.85, middle, "n")):
+        att_top = attenuator(gate_y, x_att, y_att, gp_stack, -LANE_END, -6.6, nodes_x, suffix)
+    mirror_at = None
+    centre = (grid(left - 7.3), grid(right + 7.3))  # between the arrays
 
-    # loads, side by side over the pair
+    # loads, side by side over the pair, with 18 cuts a level at each end
     y_load = y_pair + PAIR_W / PAIR_FINGERS + 2.0
-    for x, net in ((middle - 3.5, "outn"), (middle + 3.5, "outp")):
+    for x in (middle - 3.5, middle + 3.5):
         place("rppd", {"w": um(LOAD_W), "l": um(LOAD_L)}, x - LOAD_W / 2, y_load)
-        stack(x - 0.4, y_load - 0.43, x + 0.4, y_load - 0.13, 1, 4)
-        stack(x - LOAD_W / 2 + 0.02, y_load + LOAD_L + 0.13, x + LOAD_W / 2 - 0.02, y_load + LOAD_L + 0.43, 1, 3)
-    track("vdd", 3, middle - 8, y_load + LOAD_L + 0.13, middle + 8, y_load + LOAD_L + 0.83)
+        stack(x - LOAD_W / 2 + 0.02, y_load - 0.93, x + LOAD_W / 2 - 0.02, y_load - 0.13, 1, 4)
+        stack(x - LOAD_W / 2 + 0.02, y_load + LOAD_L + 0.13, x + LOAD_W / 2 - 0.02, y_load + LOAD_L + 0.93, 1, 3)
+    track("vdd", 3, middle - 9.3, y_load + LOAD_L + 0.13, middle + 9.3, y_load + LOAD_L + 2.13)
 
-    # error amplifier pair beside the loads
-    y_ea = y_pair + EA_TAIL_W / EA_TAIL_FINGERS + 4.0
-    units = interdigitated(EA_UNITS, EA_FINGERS // EA_UNITS, ("ea", "na", "cms"), ("ea", "vcmfb", "vcmref"))
-    finger = EA_W / EA_FINGERS
-    mos_row("nmos", EA_L, finger, units, ea_left, y_ea, ["na", "vcmfb", "ea"], ["cms", "vcmref"], "vss", (ea_left - 2, xr))
-    pin("cms", 3, ea_left - 2, y_ea - 1.2, ea_left - 1, y_ea - 0.7)
-    pin("vcmref", 3, ea_left - 2, y_ea - 2.1, ea_left - 1, y_ea - 1.6)
-
-    # injection devices over the loads, their tracks across the whole width
+    # injection devices over the loads
     units = interdigitated(INJ_UNITS, INJ_FINGERS // INJ_UNITS, ("vdd", "outn", "vcmfb"), ("vdd", "outp", "vcmfb"))
     finger = INJ_W / INJ_FINGERS
     width = row_width("pmos", INJ_L, finger, units)
-    y_inj = max(y_load + LOAD_L + 4.5, y_ea + EA_W / EA_FINGERS + 4.0)
+    y_inj = y_load + LOAD_L + 5.1
     near = (middle - width / 2 - 1, middle + width / 2 + 1)
     # outputs held off the vcmfb gate track and the row edge alike
     rails = [(0.6, 1.6), (finger / 2 - 0.6, finger / 2 + 0.6), (finger - 1.6, finger - 0.6)]
-    inj = mos_row("pmos", INJ_L, finger, units, middle - width / 2, y_inj, ["outn", "vdd", "outp"], ["vcmfb"], "vdd", (xl, xr),
-                  {"outn": near, "outp": near}, rails)
-    pin("vdd", 3, xl, y_inj + rails[1][0], xl + 1, y_inj + rails[1][1])
+    inj = mos_row("pmos", INJ_L, finger, units, middle - width / 2, y_inj, ["outn", "vdd", "outp"], ["vcmfb"], "vdd",
+                  (middle - 36, middle + 36), {"outn": near, "outp": near}, rails)
+    # 3 mA between the pair and the loads, 1.1 mA above them
     for x, net in ((middle - 3.5, "outn"), (middle + 3.5, "outp")):
-        riser(net, x, y_pair, y_inj + finger)
-    for x in (middle - 7.5, middle + 7.5):
-        riser("vdd", x, y_load + LOAD_L, y_inj + finger)
+        riser(net, x, y_pair, y_inj + finger, 3.2)
 
-    # current mirror of the error amplifier
-    y_mirror = inj["top"] + 4.0
+    # error amplifier and its mirror, right of the compensation cap
+    ea_left = middle + 19.5
+    y_ea_tail = inj["top"] + 4.0
+    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (DUMMY_FINGERS, None, None, None)]
+    mos_row("nmos", EA_TAIL_L, EA_TAIL_W / EA_TAIL_FINGERS, units, ea_left, y_ea_tail, ["ea", "vss"], ["vbn"], "vss", centre)
+    y_ea = y_ea_tail + EA_TAIL_W / EA_TAIL_FINGERS + 4.0
+    units = interdigitated(EA_UNITS, EA_FINGERS // EA_UNITS, ("ea", "na", "cms"), ("ea", "vcmfb", "vcmref"))
+    finger = EA_W / EA_FINGERS
+    mos_row("nmos", EA_L, finger, units, ea_left, y_ea, ["na", "vcmfb", "ea"], ["cms", "vcmref"], "vss", centre,
+            {"cms": (ea_left - 2, centre[1]), "vcmref": (ea_left - 2, centre[1])})
+    pin("cms", 3, ea_left - 2, y_ea - 1.2, ea_left - 1, y_ea - 0.7)
+    pin("vcmref", 3, ea_left - 2, y_ea - 2.1, ea_left - 1, y_ea - 1.6)
+    y_mirror = y_ea + finger + 4.0
     units = interdigitated(MIRROR_UNITS, MIRROR_FINGERS // MIRROR_UNITS, ("vdd", "na", "na"), ("vdd", "vcmfb", "na"))
     finger = MIRROR_W / MIRROR_FINGERS
-    mirror = mos_row("pmos", MIRROR_L, finger, units, ea_left, y_mirror, ["na", "vcmfb", "vdd"], ["na"], "vdd", (ea_left - 2, xr))
-    riser("ea", array_w, y_pair, y_ea + EA_W / EA_FINGERS)
-    riser("na", array_w + 1.5, y_ea, y_mirror + finger)
-    riser("vcmfb", array_w + 3.0, y_ea, y_mirror + finger)
+    mos_row("pmos", MIRROR_L, finger, units, ea_left, y_mirror, ["na", "vcmfb", "vdd"], ["na"], "vdd", (middle - 10, middle + 42))
+    riser("ea", middle + 10.5, y_ea_tail, y_ea + EA_W / EA_FINGERS)
+    riser("na", middle + 12.5, y_ea, y_mirror + finger)
+    for x in (left - 3.3, right + 3.3):
+        riser("vss", x, tail_bottom, y_ea)
+    for x in (left - 6.7, right + 6.7):
+        riser("vbn", x, tail_bottom, y_ea_tail)
 
-    # compensation cap on the left, top plate out to the right
-    x_cc, y_cc = 1.0, y_pair - 2.0
+    # compensation cap, top plate out to the right; its bottom plate is the vdd bus of the loads
+    # and the injection row, fed from the pin above it and taken down by two risers of 3 mA
+    x_cc, y_cc = centre[0] + 3.0, inj["top"] + 3.0
     cc = place("cmim", {"w": um(CC_W), "l": um(CC_L)}, x_cc, y_cc)
     plate = shapes_of(cc, METAL[6], x_cc, y_cc)[0]
     island = (x_cc + CC_W + 0.9, y_cc + CC_L / 2 - 1.0, x_cc + CC_W + 3.1, y_cc + CC_L / 2 + 1.0)
@@ -446,18 +614,26 @@ def build():
     box(METAL[6], plate.right - 1.0, cy - 1.0, cx + 0.63, cy + 1.0)
     tracks.append(("vcmfb", 5, db.DBox(*island)))
     riser("vcmfb", cx, y_inj - 1.5, cy + 0.5)
-    box(METAL[5], xl, y_cc + 2, x_cc, y_cc + 6)
-    tracks.append(("vdd", 5, db.DBox(xl, y_cc + 2, x_cc, y_cc + 6)))
+    tracks.append(("vdd", 5, db.DBox(x_cc - 0.6, y_cc - 0.6, x_cc + CC_W + 0.6, y_cc + 2.4)))
+    for x in (middle - 7.5, middle + 7.5):
+        riser("vdd", x, y_load + LOAD_L, y_mirror + finger, 3.2)
+    top_y = y_cc + CC_L + 1.6
+    track("vdd", 5, xl, top_y - 2.0, xr, top_y)
+    pin("vdd", 5, x_cc + 24.5, top_y - 2.0, x_cc + 31.5, top_y)
 
-    # outer channels
-    top_y = mirror["top"]
+    # outer channels; the code risers climb to the attenuator's top row
     for side in (-1, 1):
         edge = 0 if side < 0 else array_w
         riser("s1" if side < 0 else "s2", edge + side * 1.5, 0, tail_top)
         riser("s2" if side < 0 else "s1", edge + side * 4.0, 0, tail_top)
-        riser("vdd", edge + side * 6.0, array_h / 2 - 3, top_y if side > 0 else y_cc + 6)
-        riser("vbn", edge + side * 7.5, tail_bottom, top_y if side > 0 else tail_top)
-        riser("vss", edge + side * 9.5, array_h / 2 - 3, top_y if side > 0 else tail_top)
+        riser("vdd", edge + side * 6.0, array_h / 2 - 3, top_y)
+        riser("vbn", edge + side * 7.5, tail_bottom, tail_top)
+        for k in range(5):
+            riser(f"g{k}", edge + side * (CODE_X + CODE_PITCH * k), array_h / 2 - 3, att_top, CODE_W)
+    # the tails' 6 mA reach the pin on the bus below them
+    riser("vss", -BUS_X - BUS_W / 2, array_h / 2 - 3, tail_top, BUS_W)
+    riser("vss", array_w + EDGE_RIGHT - 1.0, array_h / 2 - 3, tail_top, 1.0)
+    pin("vss", 4, -BUS_X - BUS_W, tail_bottom - 2.0, -BUS_X, tail_bottom - 1.0)
 
 
 build()
