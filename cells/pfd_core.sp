@@ -55,29 +55,29 @@ xc5b d5b s2 cap_cmim w=4u l=5.3u m=16
 * switch sits at vdd, where a low bit gives it the whole supply as gate drive. An output
 * shunt switched at the 0.65 V null was tried first and cost the bandwidth row (doc/failures.rst).
 xca0p gp a0p cap_cmim w=9u l=9u m=1                     ; g0, 123 fF units
-xsa0p a0p g0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; 1.6 k at ss_cold, a 0.8 GHz corner that offsets the input pole at code 0
+xsa0p a0p g0 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 ; 0.94 k at ss_cold, so the low codes stay within 0.6 dB of their 10 MHz gain
 xca0n gn a0n cap_cmim w=9u l=9u m=1
-xsa0n a0n g0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+xsa0n a0n g0 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
 
 xca1p gp a1p cap_cmim w=9u l=9u m=2                     ; g1
-xsa1p a1p g1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=2
+xsa1p a1p g1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2
 xca1n gn a1n cap_cmim w=9u l=9u m=2
-xsa1n a1n g1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=2
+xsa1n a1n g1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=2
 
 xca2p gp a2p cap_cmim w=9u l=9u m=4                     ; g2
-xsa2p a2p g2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4
+xsa2p a2p g2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=4
 xca2n gn a2n cap_cmim w=9u l=9u m=4
-xsa2n a2n g2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4
+xsa2n a2n g2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=4
 
 xca3p gp a3p cap_cmim w=9u l=9u m=8                     ; g3
-xsa3p a3p g3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=8
+xsa3p a3p g3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=8
 xca3n gn a3n cap_cmim w=9u l=9u m=8
-xsa3n a3n g3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=8
+xsa3n a3n g3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=8
 
 xca4p gp a4p cap_cmim w=9u l=9u m=16                    ; g4
-xsa4p a4p g4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=16
+xsa4p a4p g4 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=16
 xca4n gn a4n cap_cmim w=9u l=9u m=16
-xsa4n a4n g4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=16
+xsa4n a4n g4 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=16
 
 * LOADS
 xrl1 vdd outn vss rppd w=4u l=4.4u                   ; 300 ohm, 0.5 mA/um at ff_hot

@@ -18,7 +18,7 @@ UNIT_SW_W, UNIT_SW_L = 4, 0.13
 UNIT_C_W, UNIT_C_L = 4.0, 5.3
 GROUPS = [("vdd", 16), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]  # switch gate, units
 ATT_C_W, ATT_C_L = 9, 9
-ATT_SW_W, ATT_SW_L = 1.5, 0.13
+ATT_SW_W, ATT_SW_L = 2.5, 0.13
 # Code bit of each attenuator unit, row by row from the pair's level up, outer end first. Bit k
 # has 2^k units on each gate, spread over the rows and along each row.
 ATT_ROWS = ["434243", "341434", "4240424", "341434", "434243"]
