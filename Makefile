@@ -44,10 +44,26 @@ doc/headroom_dc_coupled.rst: scripts/headroom.py $(CELLS) benches/harness.inc
 	$(PYTHON) scripts/headroom.py --gate-cm 0.9 --corner ss_cold --corner ff_hot -o $@
 
 # GAIN BUDGET
-budget: doc/gain_budget.rst
+budget: doc/gain_budget.rst doc/gain_law.rst
 
 doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/harness.inc
 	$(PYTHON) scripts/gainbudget.py -o $@
+
+# Every code at every locked corner and three temperatures, three ngspice runs at once.
+.PHONY: gain-law
+gain-law: doc/gain_law.rst
+
+doc/gain_law.rst: scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/gainlaw.py -j 3 -o $@
+
+# ATTENUATOR SWITCH SWEEP
+# Outside CI. The attenuator's PMOS width is set in a temporary copy of the core, and the
+# cell itself is never changed.
+.PHONY: switch-sweep
+switch-sweep: doc/switch_sweep.rst
+
+doc/switch_sweep.rst: scripts/switch_sweep.py scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/switch_sweep.py -j 3 -o $@
 
 # DATASHEET CURVES AND MODEL RECORDS
 # matplotlib draws the curves; it is needed here only, not by the sign-off.

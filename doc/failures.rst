@@ -250,3 +250,69 @@ into c3 when the sweep runs past the swing that the model is used at.
 Fix: the sweep spans exactly the input of 500 mVppd out, the range over which the cubic stands
 for the transfer. The difference fell to 0.5 dB at tt and 1.1 dB at ss_cold. The cubic is still
 fitted to the slow sweep and never to the 245 MHz record.
+
+Output shunt switched at the null
+---------------------------------
+
+The first circuit for the two-array gain law put the second array at the outputs. For each code
+bit, rppd pairs ran across outp and outn with a minimum-length PMOS between the halves, at the
+differential null, gated by the bit itself so that it conducted while the bit was low. Two attempts
+were run as the ac bench of the whole driver (signoff sim with --schematic, five corners, -20, 27
+and 105 C) on copies of the cells.
+
+- Shunt units of two 0.5 x 10.9 um rppd halves and a 1.5 um PMOS, binary weighted on g0 to g4,
+  beside a degeneration array of 26 fixed units and 15.5 switched ones (Rs0 near 80 ohm). The steps
+  came out even, 0.18 to 0.28 dB, but code 0 spread from -0.98 dB (ff_hot, 105 C) to +2.15 dB
+  (ss_cold, -20 C), and the bandwidth at code 31 fell from 1.63 to 1.24 GHz at ff_cold and -20 C.
+- The same with the PMOS bulk on its own source (a well for each bit), 2 um switches and bit halves
+  scaled in length to cut the resistor area: 1.20 GHz at ff_cold, +2.52 dB at code 0 at ss_cold,
+  and the shortest halves (0.6 um) put their end resistance over the law and broke monotonicity.
+
+Cause, measured with operating points of a lone 1 um device at 0.65 V with 10 mV across it and its
+gate at 0 V. The on-resistance is 28.9 kOhm um at ss and -20 C, 15.1 at ss and 105 C, 12.2 at tt,
+8.9 at ff and -20 C and 6.8 at ff and 105 C, with the bulk at vdd, and 13.2 kOhm um at ss and -20 C
+with the bulk at the source. The switch at the null sees only the output common mode as gate
+drive, less the body effect, so it is near threshold at ss and cold and spreads 4.3 times over the
+corners. The plan had assumed about 7 kOhm um at ss and a 1.6 times spread. The off shunt loads
+the outputs as well: at tt the bandwidth was 1.674 GHz without the shunt, 1.50 GHz with the
+resistor bodies alone (0.15 um switches), 1.50 GHz with 46.5 um of switch on short resistors, and
+1.38 GHz with both. A switch that takes 30 % of its branch at ss_cold needs about 180 um over the
+five bits with its bulk at vdd, and about 85 um with its bulk at the source, several times the
+width that already takes the bandwidth row.
+
+Fix: the second array moved to the gates of the pair, where the switches sit at vdd and a low bit
+gives them the whole supply as gate drive (1.6 kOhm for a 1.5 um device at ss_cold). For every
+low bit a unit MIM of 123 fF hangs each gate on vdd, so the coupling divider loses (31 - k) units
+and its relative steps grow with the code, as the shunt's would have. It has no output capacitance
+and carries no corner spread of its own, because it is a ratio of MIMs. Bandwidth at code 31
+stayed at 1.63 GHz on the schematic, and code 0 spread only 1.1 dB over the corners. The cost is
+input capacitance at the low codes (about 2.4 pF at code 0 against 0.63 pF at code 31, cmt bench
+at tt), which the datasheet states.
+
+Degeneration units at code 31
+-----------------------------
+
+With the attenuator in place, the degeneration array first went to 16 fixed units with the switched
+groups binary (1 to 16 units), so that 47 units conduct at code 31 instead of 42. The code-31 gain
+rose 0.5 dB, but the bandwidth at ff_cold and -20 C fell from 1.63 to 1.44 GHz on the schematic,
+with or without the attenuator (1.436 and 1.430 GHz, ac bench), because the unit MIMs set the
+source zero against a smaller Rs31.
+
+Fix: the unit MIMs grew from 4 x 4 to 4 x 5.3 um, tall so that the row keeps its column pitch. The
+bandwidth returned to 1.63 GHz at ff_cold, and no code peaks above its 10 MHz gain on the
+schematic.
+
+Attenuator switches on the extracted core
+-----------------------------------------
+
+The schematic favoured 1.5 um attenuator switches over 2.5 um (doc/switch_sweep.rst): their RC
+corner near 0.8 GHz lets the attenuation fade at high frequency and offsets the pole of the 50 ohm
+source on the larger gate capacitance at code 0, with no rise above the 10 MHz gain. On the
+extracted core the low codes then rose instead, 1.32 dB at code 0 and +0.36 dB at 245 MHz at
+ss_cold and 105 C (ac bench and a response deck of codes 0 to 31, signoff sim), against 0.23 dB
+at code 8 and none from code 16 up. The extracted core adds about 0.7 pF to each source and
+60 fF to each gate, and the weaker switch when hot moves its corner down towards 245 MHz.
+
+Fix: 2.5 um again, measured on the same extraction with only the switch widths changed. The rise
+at ss_cold and 105 C fell to 0.53 dB and the 245 MHz departure to 0.25 dB, while the bandwidth at
+ff_cold and -20 C went from 1.623 to 1.619 GHz. 2 um gave 0.76 and 0.28 dB.

@@ -21,6 +21,8 @@ SETTLE_CYCLES = 12
 RECORD_CYCLES = 2
 FULL_SWING_PEAK = 0.5 / 2      # V, differential peak of 500 mVppd
 TAIL_NOMINAL = 30 * 100e-6     # A, mirror ratio times iref
+SOURCE = "xdut.xdrv.xcore.s1"
+OUTPUTS = ("vcmfb", "source", "swing_mvppd", "source_min", "source_max")
 STEPS_PER_CYCLE = 200
 QUANTITIES = ["ids", "vgs", "vds", "vdss", "vth", "gm"]
 
@@ -97,7 +99,7 @@ def deck(corner, code, found, gate_cm):
         ".control",
         "op",
         'echo "out vcmfb $&v(xdut.xdrv.xcore.vcmfb)"',
-        'echo "out source $&v(xdut.xdrv.xcore.s1)"',
+        f'echo "out source $&v({SOURCE})"',
     ]
     for path, kind, _ in found:
         for quantity in QUANTITIES:
@@ -113,12 +115,16 @@ def deck(corner, code, found, gate_cm):
         f"alter @vsign[sin] [ 0.9 $&negative {TONE_HZ} ]",
     ]
     saves = sorted({node for _, _, nodes in found for node in nodes[:3]} - {"0"})
-    lines.append("save outp outn " + " ".join(saves))
+    lines.append(f"save outp outn {SOURCE} " + " ".join(saves))
     step = period / STEPS_PER_CYCLE
     stop = period * (SETTLE_CYCLES + RECORD_CYCLES)
     lines.append(f"tran {step} {stop} {period * SETTLE_CYCLES} {step}")
     lines.append("let swing = 1000 * (vecmax(v(outp) - v(outn)) - vecmin(v(outp) - v(outn)))")
     lines.append('echo "out swing_mvppd $&swing"')
+    lines.append(f"let source_min = vecmin(v({SOURCE}))")
+    lines.append(f"let source_max = vecmax(v({SOURCE}))")
+    lines.append('echo "out source_min $&source_min"')
+    lines.append('echo "out source_max $&source_max"')
     for path, kind, nodes in found:
         drain, source = (f"v({node})" if node != "0" else "0" for node in (nodes[0], nodes[2]))
         difference = f"{drain} - {source}" if kind == "n" else f"{source} - {drain}"
@@ -143,9 +149,11 @@ def run(corner, code, found, folder, gate_cm):
             table.setdefault("out", {})[words[1]] = float(words[2])
     expected = len(found) * (len(QUANTITIES) + 1)
     measured = sum(len(values) for key, values in table.items() if key != "out")
-    if result.returncode != 0 or measured != expected or "out" not in table:
+    missing = [name for name in OUTPUTS if name not in table.get("out", {})]
+    if result.returncode != 0 or measured != expected or missing:
         sys.exit(f"headroom: ngspice failed at {corner['name']}, code {code} "
-                 f"({measured} of {expected} values):\n{result.stdout[-3000:]}{result.stderr[-2000:]}")
+                 f"({measured} of {expected} values, missing {missing or 'none'}):\n"
+                 f"{result.stdout[-3000:]}{result.stderr[-2000:]}")
     return table
 
 
@@ -215,7 +223,8 @@ def main():
         "in weak inversion and is listed for reference only. The minimum Vds columns come from whole",
         "cycles of a 245 MHz tone sized for 500 mVppd at the output, at codes 31 and 0. The margin",
         "applies the headroom criterion: the pair and the injection devices keep Vds >= V* + 4 kT/q",
-        "at code 31, and the tails keep Vds >= V* at code 0.",
+        "at code 31, and the tails keep Vds >= V* at code 0. The line above each table gives the",
+        "trough and crest of the pair's source s1 over the same cycles at codes 0 and 31.",
         "",
     ]
     if arguments.gate_cm is not None:
@@ -233,10 +242,13 @@ def main():
                      f"output {runs[31]['out']['swing_mvppd']:.0f} and {runs[0]['out']['swing_mvppd']:.0f} mVppd")
             tail = abs(runs[31]["xdut.xdrv.xcore.xmt1"]["ids"])
             lines += [title, "-" * len(title), ""]
+            swing = {code: (runs[code]["out"]["source_min"], runs[code]["out"]["source_max"]) for code in (0, 31)}
             lines += [
                 f"Injection gates (vcmfb) at {runs[31]['out']['vcmfb']:.3f} V, pair sources at "
                 f"{runs[31]['out']['source']:.3f} V, tail current {tail * 1e3:.2f} mA against "
-                f"{TAIL_NOMINAL * 1e3:.1f} mA nominal ({(tail / TAIL_NOMINAL - 1) * 100:+.1f} %).",
+                f"{TAIL_NOMINAL * 1e3:.1f} mA nominal ({(tail / TAIL_NOMINAL - 1) * 100:+.1f} %). "
+                f"Over the tone s1 runs from {swing[0][0]:.3f} to {swing[0][1]:.3f} V at code 0 "
+                f"and from {swing[31][0]:.3f} to {swing[31][1]:.3f} V at code 31.",
                 "",
             ]
             lines += table(corner, found, runs) + [""]
