@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from headroom import MODELS, ROOT, corners, header  # noqa: E402
+from headroom import DRIVER, MODELS, corners, header  # noqa: E402
 from rst import simple_table  # noqa: E402
 
 TEMPERATURES = (-20, 105)
@@ -23,10 +23,7 @@ def deck(corner, temp):
     lines = [f"gain budget at {corner['name']}, {temp} C"] + header(dict(corner, temp=temp))
     lines += [
         ".param code=0",
-        f".include {ROOT}/benches/harness.inc",
-        "vsigp sigp 0 dc 0.9 ac 0.5",
-        "vsign sign 0 dc 0.9 ac 0.5 180",
-        "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+        *DRIVER,
         ".control",
     ]
     for code in CODES:

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from headroom import MODELS, ROOT, corners, header  # noqa: E402
+from headroom import DRIVER, MODELS, ROOT, corners, header  # noqa: E402
 from rst import simple_table  # noqa: E402
 
 TEMPERATURES = (-20, 27, 105)
@@ -70,10 +70,7 @@ def deck(corner, temp):
     lines = [f"gain law at {corner['name']}, {temp} C"] + header(dict(corner, temp=temp))
     lines += [
         ".param code=0",
-        f".include {ROOT}/benches/harness.inc",
-        "vsigp sigp 0 dc 0.9 ac 0.5",
-        "vsign sign 0 dc 0.9 ac 0.5 180",
-        "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+        *DRIVER,
         "",
         "* ARRAY PROBES",
         "* Copies of the two arrays, on their own nodes and biased at the driver's operating point.",
@@ -123,20 +120,20 @@ def deck(corner, temp):
     return "\n".join(lines) + "\n"
 
 
-def parse(stdout, where):
-    """The value lines of a run; a garbled one stops the script."""
+def parse(stdout, where, fields):
+    """The value lines of a run, keyed by their fields; a garbled one stops the script."""
     values = {}
     for line in stdout.splitlines():
         if not line.startswith("value"):
             continue
         words = line.split()
         try:
-            number = float(words[3])
-        except (IndexError, ValueError):
+            number = float(words[-1])
+        except ValueError:
             number = math.nan
-        if len(words) != 4 or not math.isfinite(number):
+        if len(words) != fields + 2 or not math.isfinite(number):
             sys.exit(f"{where}: garbled line from ngspice: {line!r}")
-        values[(int(words[1]), words[2])] = number
+        values[tuple(words[1:-1]) if fields > 1 else words[1]] = number
     return values
 
 
@@ -146,7 +143,10 @@ def run(corner, temp, folder):
     path.write_text(deck(corner, temp))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
-    values = parse(result.stdout, where)
+    try:
+        values = {(int(code), name): value for (code, name), value in parse(result.stdout, where, 2).items()}
+    except ValueError as error:
+        sys.exit(f"{where}: garbled code in a value line: {error}")
     expected = [(code, "gain_db") for code in CODES] + [(code, name) for code in PROBED for name in PROBE_VALUES]
     missing = [key for key in expected if key not in values]
     if result.returncode != 0 or missing:

@@ -2,9 +2,7 @@
 """Operating point and swing headroom of every MOS device at every locked corner."""
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -25,6 +23,12 @@ SOURCE = "xdut.xdrv.xcore.s1"
 OUTPUTS = ("vcmfb", "source", "swing_mvppd", "source_min", "source_max")
 STEPS_PER_CYCLE = 200
 QUANTITIES = ["ids", "vgs", "vds", "vdss", "vth", "gm"]
+DRIVER = [
+    f".include {ROOT}/benches/harness.inc",
+    "vsigp sigp 0 dc 0.9 ac 0.5",
+    "vsign sign 0 dc 0.9 ac 0.5 180",
+    "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+]
 
 
 def read_subckts():

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from headroom import MODELS, ROOT, corners, header  # noqa: E402
+from headroom import DRIVER, MODELS, ROOT, corners, header  # noqa: E402
 from pfdmeas.cmloop import loop_gain  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -21,12 +21,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 EXTRACTED = ROOT / "build/extracted/pfd_core_folded.spice"
 LEAVES = ["pfd_couple", "pfd_cmsense", "pfd_bias"]
-DRIVER = [
-    f".include {ROOT}/benches/harness.inc",
-    "vsigp sigp 0 dc 0.9 ac 0.5",
-    "vsign sign 0 dc 0.9 ac 0.5 180",
-    "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
-]
 OPEN_LOOP = [
     f".include {ROOT}/benches/harness.inc",
     "vsigp sigp 0 0.9",

@@ -13,8 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gainlaw import HEADING  # noqa: E402
-from headroom import MODELS, ROOT, corners, header  # noqa: E402
+from gainlaw import HEADING, parse  # noqa: E402
+from headroom import DRIVER, MODELS, ROOT, corners, header  # noqa: E402
 from rst import simple_table  # noqa: E402
 
 WIDTHS = (1, 1.5, 2.5, 4, 6)     # um per unit
@@ -52,10 +52,7 @@ def deck(corner, kind, core):
         lines.append(line)
     lines += [
         f".param code={31 if kind == 'bandwidth' else 0}",
-        f".include {ROOT}/benches/harness.inc",
-        "vsigp sigp 0 dc 0.9 ac 0.5",
-        "vsign sign 0 dc 0.9 ac 0.5 180",
-        "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+        *DRIVER,
         ".control",
     ]
     if kind == "bandwidth":
@@ -102,18 +99,7 @@ def run(width, kind, folder):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
 
-    values = {}
-    for line in result.stdout.splitlines():
-        if not line.startswith("value"):
-            continue
-        words = line.split()
-        try:
-            number = float(words[2])
-        except (IndexError, ValueError):
-            number = math.nan
-        if len(words) != 3 or not math.isfinite(number):
-            sys.exit(f"{where}: garbled line from ngspice: {line!r}")
-        values[words[1]] = number
+    values = parse(result.stdout, where, 1)
     expected = ["bw_ghz"] if kind == "bandwidth" else [f"gain_{code}" for code in range(32)] + ["rise_code0_db", "edge_code0_db"]
     missing = [name for name in expected if name not in values]
     if result.returncode != 0 or missing:
