@@ -31,6 +31,11 @@ foreach transfercode 0 31
   alter @vsign[acphase] = 180
   ac lin 1 245e6 245e6
   let cin = 1e15 * imag(-i(vsigp) / v(inp)) / (2 * pi * 245e6)
+  if $transfercode = 0
+    echo "cin_code0_ff = $&cin"
+  else
+    echo "cin_code31_ff = $&cin"
+  end
   if cin > $cin_worst
     set cin_worst = $&cin
   end
