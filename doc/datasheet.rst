@@ -4,9 +4,11 @@ pomflashdriver datasheet
 pomflashdriver is the fully differential programmable-gain driver between the track-and-hold and
 the 5-bit flash of one channel of a time-interleaved wireline ADC on IHP SG13G2. It is an
 open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A 5-bit code
-switches an rppd degeneration array between the pair's sources, so the gain rises with the code,
-from -0.2 to +1.0 dB at code 0 to 6.4 to 7.6 dB at code 31 over the corners. A common-mode loop holds the outputs on the 0.65 V reference at
-every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
+sets the gain through two arrays. It switches an rppd degeneration array between the pair's
+sources, and a MIM attenuator from each gate to vdd that hangs more capacitance on the gates the
+lower the code, so the gain rises with the code from -0.9 to -2.1 dB at code 0 to 6.4 to 7.9 dB
+at code 31 over the corners, in steps of 0.21 to 0.39 dB. A common-mode loop holds the outputs on
+the 0.65 V reference at every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
 replica of the pair. The core is drawn and every figure of the transistors below comes from its
 extracted netlist.
 
@@ -24,6 +26,7 @@ Block diagram
                       vss            vss
 
        inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn     vgcm from the replica bias (pfd_bias)
+       gp ─┤├─ PMOS to vdd while the bit is low, 2^k units of 123 fF for bit k, the same on gn
        outp ─19k─┬─19k─ outn   cms ─► error amplifier ◄─ vcmref ─► vcmfb (4.7 pF to vdd)
 
 .. list-table::
@@ -33,7 +36,7 @@ Block diagram
      - Contents
      - View
    * - pfd_core
-     - pair, tails, degeneration array, loads, injection PMOS, error amplifier, Cc
+     - pair, tails, degeneration array, input attenuator, loads, injection PMOS, error amplifier, Cc
      - drawn, extracted
    * - pfd_couple
      - 6.2 pF coupling MIMs and 390 k rhigh gate resistors
@@ -112,17 +115,16 @@ on the extracted core alone, and model_hd3 compares the Verilog-A model with the
 
 .. include:: results.rst
 
-gain_code0 misses by 1.04 dB at ss_cold and -20 C. It is held out of reach by analysis and three
-recorded attempts in doc/failures.rst, and a fourth, a switched output conductance trim, reached
-only +0.56 dB on the schematic at the step limit. The gain moves about 0.9 dB over temperature at
-every code, and a linear conductance law with steps under 0.5 dB spans only about 6.5 dB, so
-holding code 31 above 6 dB at ff_hot and 105 C leaves code 0 above 0 dB at the cold corners.
+Every row of the specification is met at every corner and temperature on the extracted core.
+The thinnest margins are the bandwidth, 1.61 GHz at ff_cold and -20 C, and the function row,
+6.29 dB at ff_hot. The offset stretch goal is missed (5.84 mV sigma at code 0, input-referred).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
-doc/crossed_corners.rst). Every row holds there except gain_code0, which misses at -20 C at all
-13, worst +1.28 dB at ss with 1.26 V and wcs passives, because the higher supply lifts both ends
-of the code range by 0.24 dB. The function row keeps 6.07 dB at ff with 1.14 V and 105 C.
+doc/crossed_corners.rst). Every row of the specification holds there. gain_code0 is -0.69 dB
+worst, at ss with 1.26 V and -20 C. The function row keeps 6.12 dB and code 31 6.25 dB at ff with
+1.14 V and 105 C, and HD3 reads -48.3 dBc at code 31 and -45.9 dBc at code 0 at the same crossing
+with wcs passives, where the pair has the least drain headroom.
 
 Other figures
 -------------
@@ -134,19 +136,22 @@ Other figures
      - Value
      - Source
    * - high-pass corner of the input coupling, code 31
-     - 35 to 94 kHz over corners and temperatures
+     - 34 to 230 kHz over corners and temperatures, the highest at ff_hot and 105 C, likely because the off attenuator switches leak there (not isolated in a run)
      - ac bench (highpass_khz), last whole sign-off run, extracted core
    * - input common mode to output common mode at 245 MHz, worst of codes 0 and 31
-     - -1.2 to +1.9 dB
+     - -1.4 to +1.8 dB
      - cmt bench, signoff sim at each corner, extracted core
    * - supply to output common mode at 245 MHz, worst of codes 0 and 31
-     - -0.8 to -0.6 dB
+     - -1.1 to -0.9 dB
      - cmt bench, as above
-   * - input capacitance at inp, 245 MHz
-     - 606 to 655 fF
+   * - input capacitance at inp, 245 MHz, code 0
+     - 2.26 to 2.70 pF
      - cmt bench, as above (the coupling MIM's bottom plate is not in the schematic of pfd_couple)
+   * - input capacitance at inp, 245 MHz, code 31
+     - 0.83 to 0.89 pF
+     - cmt bench, as above
    * - area of the drawn core
-     - 37,467 um2 (pfd_core.area_um2)
+     - 52,179 um2 (pfd_core.area_um2), 321 by 162 um
      - signoff run of signoff/pfd_core.toml
    * - supply power at tt, full-scale tone at code 31
      - 7.35 mW
@@ -154,6 +159,12 @@ Other figures
    * - gain of every code at tt
      - doc/model_sweep.rst, second table
      - ac runs of the extracted core at tt (make model-sweep)
+
+The input capacitance grows as the code falls, because the attenuator hangs up to 31 units of
+123 fF on each gate behind the 6.2 pF coupling capacitor. The track-and-hold must drive 2.7 pF at
+code 0, and with the 50 ohm source the response at code 0 is 2.5 dB down at 1.5 GHz at ss_cold
+and -20 C on the schematic (doc/switch_sweep.rst), while code 31 holds 1.61 GHz or more on the
+extracted core. The bandwidth row of the specification is stated at code 31.
 
 The track-and-hold must keep its common-mode ripple near 245 MHz below what the flash tolerates,
 because the split tails give no common-mode rejection of their own and that ripple reaches the
@@ -169,8 +180,10 @@ and the HD3 curve from the Verilog-A model fitted at tt (``make model-sweep``).
 
 .. image:: plots/response.png
 
-The low codes peak by up to 3.3 dB near 1 GHz, because the tails' drain capacitance and the
-source wiring sit on the pair's sources. Our own criterion of 1 dB is not met (signoff/pending).
+No code rises more than 0.54 dB above its 10 MHz gain up to 2 GHz, and none moves more than
+0.25 dB at 245 MHz (ss_cold and 105 C, ac bench in the last whole sign-off run). The small rise
+at the low codes comes from the attenuator switches' RC, which lets the attenuation fade at high
+frequency when the switches are weakest.
 
 .. image:: plots/hd3_swing.png
 
@@ -184,5 +197,6 @@ own and not a prediction of the transistors.
 .. image:: pfd_core_layout.png
 
 The layout of pfd_core (layout/pfd_core.py). From the bottom: the degeneration row with a dummy at
-each end, four interdigitated tail rows, the common-centroid pair row, the loads, the injection
-row, and the error amplifier beside the compensation capacitor.
+each end, four interdigitated tail rows, and the common-centroid pair row with the two mirrored
+attenuator arrays beside it. Above the pair are the loads and the injection row, and above those
+the compensation capacitor with the error amplifier beside it.

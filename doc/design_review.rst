@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was simulated (R1 to R10), and the first circuit was
-reviewed again once it had landed (R11 to R17). The findings were worked by hand against the
+The plan was reviewed before any circuit was simulated (R1 to R10), the first circuit was
+reviewed again once it had landed (R11 to R17), and the drawn core with the plan's two-array gain
+law and power-down mode was reviewed a third time (R18 to R24). The findings were worked by hand against the
 requirements, the plan and the netlists. Each has a test or run in this project, named in the last
 column. Figures quoted here come from the whole sign-off run named in the README, or from the
 headroom tables that ``make headroom`` writes (doc/headroom.rst and doc/headroom_dc_coupled.rst).
@@ -23,7 +24,7 @@ Findings
      - The gain law used bare RL. Pair output resistance (gm r_o near 14 here), sense resistors, injection r_o and tail conductance load the outputs, and A(31) fell short at the hot corners.
      - blocker
      - R_out = RL || Rcm || r_o,inj || r_out,pair in the law, the tail conductance counted in G0, and G0/Gu set from five-corner runs (10 fixed units, the tails adding about five more).
-     - ac bench: gain_code0, gain_code31, gain_step_min and gain_step_max rows at five corners and three temperatures. gain_code0 is open (signoff/pending, R11).
+     - ac bench: gain_code0, gain_code31, gain_step_min and gain_step_max rows at five corners and three temperatures, all met since the two-array law (R18).
    * - R2
      - The pair's drain window closes at ff_hot with a DC-coupled input (Vgd 0.44 V at the code-31 crest).
      - blocker
@@ -33,17 +34,17 @@ Findings
      - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
      - blocker
      - Injection and pair sized against the output budget, and a MIM across each half of every degeneration unit, whose zero lifts the output pole at every code (R12).
-     - bandwidth row at five corners and three temperatures on the extracted core (1.68 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
+     - bandwidth row at five corners and three temperatures on the extracted core (1.61 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
    * - R4
      - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
      - serious
      - A small error-amplifier input pair (16 um, L = 0.5 um) so that the sense pole stays high, and Rcm of 19.4 k. Cc went from 2.4 to 4.7 pF once the core was extracted (doc/failures.rst).
-     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (62.2 deg worst, ff_cold, extracted core).
+     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (64.6 deg worst, ff_cold, extracted core).
    * - R5
      - Tails starve at the code-0 troughs and the outputs show common-mode spikes that a DC sweep or a period mean hides.
      - serious
      - cm_err is the worst instantaneous error over the slow full-swing sweep at every code and over whole tone cycles at codes 0 and 31. The tails are long and near weak inversion.
-     - cm bench and cm_error row at five corners (11.9 mV worst, ss_hot, extracted core).
+     - cm bench and cm_error row at five corners (7.0 mV worst, ss_hot, extracted core).
    * - R6
      - The mismatch row reran the whole cm bench with its tones, beyond the CI time.
      - serious
@@ -63,7 +64,7 @@ Findings
      - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
      - minor
      - Long-L tails and injection devices.
-     - offset bench, offset_stretch row over 30 samples: 4.70 mV sigma on the extracted core, printed unmet (signoff/pending).
+     - offset bench, offset_stretch row over 30 samples: 5.84 mV sigma on the extracted core, printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
    * - R10
      - signoff reads a small mV figure as a missing unit prefix.
      - minor
@@ -73,13 +74,13 @@ Findings
    * - R11
      - The pair's and tails' output conductance narrows the code range. gm/gds of the pair is 11 to 16, and the tails add about five units to G0.
      - blocker
-     - Three attempts aimed at the gds term, the tails and the weights (doc/failures.rst). Seventeen units on g4 and 300 ohm loads were kept. gain_code31 and function now hold at every corner, and gain_code0 misses by 1.04 dB at ss_cold and -20 C on the extracted core.
-     - ac bench, gain rows at five corners and three temperatures; doc/gain_budget.rst (make budget) lists gm, gds and gmb of pair and tails, the gate attenuation and the gains of codes 0 and 31 at every corner at -20 and 105 C. gain_code0 is open in signoff/pending.
+     - Three attempts aimed at the gds term, the tails and the weights (doc/failures.rst) left gain_code0 1.04 dB high at ss_cold and -20 C. The range now comes from two arrays (R18).
+     - ac bench, gain rows at five corners and three temperatures; doc/gain_budget.rst (make budget) lists gm, gds and gmb of pair and tails, the gate attenuation and the gains of codes 0 and 31 at every corner at -20 and 105 C.
    * - R12
      - A fixed capacitor between the sources put the zero at G/C, so code 0 peaked 2.7 to 3.8 dB.
      - serious
-     - A MIM across each rppd half of every unit (26 fF), switched with the unit. The tails' drain capacitance and the source wiring still peak the low codes by up to 3.3 dB on the extracted core.
-     - ac bench prints peak_db and flat245_db over every code. Our criteria are peak_db at most 1 dB and flat245_db within 0.3 dB. Both are open in signoff/pending (peak-db).
+     - A MIM across each rppd half of every unit (32 fF), switched with the unit. With the smaller Rs0 of the two-array law the low codes no longer peak much: 0.54 dB worst on the extracted core, from the attenuator switches' RC at ss_cold and 105 C (doc/failures.rst).
+     - ac bench prints peak_db and flat245_db over every code, judged by the own rows peak_own (at most 1 dB, 0.54 dB worst) and flat245_own (at most 0.3 dB, 0.25 dB worst) in signoff/pomflashdriver.toml.
    * - R13
      - Split tails give no common-mode rejection of their own, so input common-mode and supply tones reach the output common mode at about 0 dB above 100 MHz.
      - minor
@@ -89,7 +90,7 @@ Findings
      - The headroom criterion has no solution at 105 C, because moving the sources trades the pair's Vds against the tails' one for one.
      - minor
      - A lower tail V* would need wider tails and more source capacitance, which R12 forbids, so the criterion stays an open own row.
-     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-53.4 dBc and 11.9 mV worst).
+     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-53.3 dBc and 7.0 mV worst).
    * - R15
      - 100 k and 3.9 pF put the high-pass corner near the 1 MHz start of the noise band.
      - minor
@@ -105,6 +106,41 @@ Findings
      - minor
      - The main job runs every bench, prints every figure and lists the benches with a missed row.
      - ``make tt`` on a fresh clone.
+   * - R18
+     - One linear conductance array spans about 6.1 dB within 0.5 dB steps, while each end of the range moves about 1.2 dB over corners and temperature, so gain_code0 stayed 1.04 dB high.
+     - blocker
+     - Two arrays that share the code bits, whose relative steps run opposite ways. The degeneration array has 16 fixed and 31 switched units (Rs0 near 120 ohm). The second array was planned as a switched output shunt, which failed (R19), and is an input attenuator instead: for every low bit a 123 fF MIM per unit hangs each gate on vdd through a PMOS. The range is 8.8 to 9.1 dB with steps of 0.21 to 0.40 dB.
+     - ac bench gain rows and the own rows gain_code0_own (at most -0.3 dB, -0.94 dB worst) and gain_code31_own (at least 6.3 dB, 6.42 dB worst) at five corners and three temperatures, and the step rows over 20 mismatch samples, on the extracted core; doc/gain_law.rst (make budget) lists codes 0 and 31, the range, the largest and smallest step, the degeneration conductance and the attenuator capacitance at codes 0 and 31 at every corner and temperature; make crossed.
+   * - R19
+     - The switch at the output shunt's null gets only the 0.65 V common mode as gate drive. Measured on a lone device with its gate at 0 V, a minimum-length PMOS gives 28.9 kOhm um at ss and -20 C and 6.8 kOhm um at ff and 105 C (4.3 times), where the plan assumed about 7 kOhm um and 1.6 times. The shunt cut the bandwidth at ff_cold from 1.63 to 1.24 GHz on the schematic and spread code 0 over 3.1 dB.
+     - serious
+     - The second array moved to the gates, where its switch sits at vdd with the whole supply as gate drive (0.94 kOhm for the 2.5 um switch at ss_cold), and it puts no capacitance on the outputs. The shunt attempts and the switch width are recorded in doc/failures.rst.
+     - make switch-sweep (doc/switch_sweep.rst, schematic): bandwidth at ff_cold -20 C and code 0 at ss_cold -20 C for switch widths of 1 to 6 um; bandwidth and core_bandwidth rows on the extracted core (1.61 GHz worst, ff_cold -20 C); gain_code0 at ss_cold -20 C (-0.94 dB).
+   * - R20
+     - A wider range raises the code-0 source swing as Rs0 (1 + s), so the tails' trough at ss_hot falls further under V* and cm_error grows.
+     - serious
+     - The attenuator takes the upper part of the range at the gates, so the degeneration array needs only Rs0 near 120 ohm against 165 ohm before, and the code-0 source swing falls (v_s/v_out = Rs0/RL').
+     - cm bench (cm_error row, codes 0 and 31, five corners, extracted core): 7.0 mV worst at ss_hot, against 11.9 mV before. doc/headroom.rst gives the trough and crest of s1 at codes 0 and 31 at every corner: at ss_hot s1 runs from 0.162 to 0.269 V at code 0, where the earlier circuit reached 0.146 V.
+   * - R21
+     - A wake time measured with a held input cannot be measured through the 2.4 us input coupling.
+     - serious
+     - Not built yet: the power-down mode comes after the gain law.
+     - None yet (signoff/pending, R21).
+   * - R22
+     - The replica's 243 uA is 3.8 % of the active current, so it cannot stay on in power-down, and a replica cut to a tenth on the same resistor loses vgcm.
+     - serious
+     - Not built yet.
+     - None yet (signoff/pending, R22).
+   * - R23
+     - Holding the outputs at vcmref in power-down would sink about 2 mA per side through the loads.
+     - minor
+     - Not built yet.
+     - None yet (signoff/pending, R23).
+   * - R24
+     - HD3 at code 0 read -42.7 dBc at ss_hot on the earlier core, because the sources swung +-70 mV at code 0 against +-24 mV at code 31 and reached under the tails' V* at the trough.
+     - serious (own)
+     - The smaller Rs0 of the two-array law (R20) cuts the code-0 source swing to about +-53 mV at ss_hot and +-51 mV at ff_cold (doc/headroom.rst, schematic).
+     - hd3 bench runs codes 31 and 0 and prints hd3_code0_dbc, judged by the own row hd3_code0 (at most -50 dBc) at five corners on the extracted core: -50.3 dBc worst at ff_cold, -54.5 dBc at ss_hot.
 
 Input coupling
 --------------
@@ -132,9 +168,9 @@ corner (0.215 to 0.293 V over the five corners).
 
 Plan B gives back 0.14 to 0.17 V of pair headroom at ff_hot but does not meet the criterion
 everywhere. The remaining misses are listed in doc/headroom.rst and in signoff/pending
-(headroom-criterion). The pair misses by 55 mV at ff_hot and the tails by 31 mV at the ss_hot
-code-0 trough. HD3 stays between -58.2 and -53.2 dBc over the five corners, so the miss costs no
-binding row today.
+(headroom-criterion). The pair misses by 52 mV at ff_hot and the tails by 10 mV at the ss_hot
+code-0 trough. HD3 at code 31 stays between -57.0 and -53.3 dBc over the five corners on the
+extracted core, so the miss costs no binding row.
 
 Changes to the plan
 -------------------
@@ -145,7 +181,10 @@ These came out of the first simulations and were reviewed with the first circuit
   beside the drawn core. The high-pass corner is 35 to 94 kHz (390 k of rhigh with 6.2 pF).
 - Each degeneration unit carries its own MIM across each rppd half in place of one capacitor
   between the sources, so the zero stays put as the code changes.
-- The g4 group has seventeen units, one over binary, for range within the step limit.
+- The g4 group had seventeen units, one over binary, for range within the step limit, until the
+  two-array law made the weights binary again (16 fixed units, 1 to 16 switched).
 - The coupling capacitors grew to 6.2 pF and Cc to 4.7 pF for the extracted gate load and the
   extracted loop (doc/failures.rst).
 - vcmfb is one node inside pfd_core, and the loop-gain probe sits at cms.
+- The second array of the gain law is an input attenuator at the gates rather than the planned
+  output shunt (R18, R19). The core's ports are unchanged.

@@ -286,8 +286,9 @@ low bit a unit MIM of 123 fF hangs each gate on vdd, so the coupling divider los
 and its relative steps grow with the code, as the shunt's would have. It has no output capacitance
 and carries no corner spread of its own, because it is a ratio of MIMs. Bandwidth at code 31
 stayed at 1.63 GHz on the schematic, and code 0 spread only 1.1 dB over the corners. The cost is
-input capacitance at the low codes (about 2.4 pF at code 0 against 0.63 pF at code 31, cmt bench
-at tt), which the datasheet states.
+input capacitance at the low codes (2.48 pF at code 0 and 0.86 pF at code 31 at tt on the
+extracted core, cmt bench, where the earlier circuit had 0.61 to 0.66 pF), which the datasheet
+states.
 
 Degeneration units at code 31
 -----------------------------

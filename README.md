@@ -2,10 +2,16 @@
 
 pomflashdriver is a fully differential programmable-gain driver on IHP SG13G2. It sits between the
 track-and-hold and the 5-bit flash in one channel of a time-interleaved wireline ADC. It is an
-open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A 5-bit code
-switches an rppd degeneration array between the two sources, so that Gm = gm/(1 + gm·Rs) and the
-gain rises with the code. A common-mode loop (rppd sense resistors, a differential-pair error
-amplifier and PMOS injection at the outputs) holds the output common mode on the 0.65 V reference.
+open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A common-mode loop
+(rppd sense resistors, a differential-pair error amplifier and PMOS injection at the outputs) holds
+the output common mode on the 0.65 V reference.
+
+The 5-bit code sets the gain through two arrays whose steps run opposite ways. An rppd
+degeneration array between the two sources raises Gm = gm/(1 + gm·Rs) with the code, and its
+relative steps shrink as the code rises. An input attenuator hangs one 123 fF MIM on each gate for
+every unit of a low bit, so the coupling divider loses (31 − k) units and its relative steps grow
+with the code. Together they give steps of 0.21 to 0.39 dB over a range of 8.5 to 8.9 dB. The
+attenuator's PMOS switches sit at vdd, where a low bit gives them the whole supply as gate drive.
 
 The inputs are AC-coupled. A DC-coupled gate at the 0.9 V input common mode leaves the pair no drain
 headroom at ff_hot (doc/design_review.rst), so the gates are biased from a replica that holds the
@@ -26,6 +32,7 @@ the same RC and the peaking zero stays put as the code changes.
 
    inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn      (vgcm from the replica bias)
                     vgcm
+   gp ─┤├─ a ─ PMOS to vdd (on while its bit is low), 2^k units for bit k, the same on gn
    outp ─Rcm─┬─Rcm─ outn      cms ─► error amplifier ◄─ vcmref ─► vcmfb (Cc to vdd)
              cms
 ```
@@ -45,54 +52,74 @@ SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 v
 
 ## Results
 
-Figures from the last whole sign-off run, `make signoff` (signoff 1.6c, `signoff run` of
-signoff/pomflashdriver.toml and of signoff/pfd_core.toml). Every bench simulates the extracted core
-(pfd_core, drawn) with the three schematic leaves around it (pfd_couple, pfd_cmsense, pfd_bias,
-which have no layout), so signoff labels these figures "on the schematic". model_hd3 compares the
-Verilog-A model with that same netlist, and core_bandwidth is the analog configuration's row on
-the extracted core. The models configuration ends SIGNOFF OPEN, so the driver is not signed off,
-and the core's configuration ends SIGNOFF PASS. `.ci/run` on a fresh clone took 6 min 25 s on 8
-cores, 361 s of it in the two sign-off runs. doc/results.rst has every row at every corner.
+Figures from the whole sign-off run of this circuit, `make signoff` (signoff 1.6c, `signoff run` of
+signoff/pomflashdriver.toml and of signoff/pfd_core.toml), which took 18 min 48 s on 8 cores. Every
+bench simulates the extracted core (pfd_core, drawn) with the three schematic leaves around it
+(pfd_couple, pfd_cmsense, pfd_bias, which have no layout), so signoff labels these figures "on the
+schematic". model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is
+the analog configuration's row on the extracted core. Every row of the specification is met at
+every corner and temperature, and the three planted circuit faults and the layout fault are
+caught. That run's verdict on the models configuration was FAIL for one reason only: signoff/pending
+still listed gain_code0, which is now met, and the row has since been removed. doc/results.rst
+has every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 6.98 dB | tt | met |
-| function | ≥ 6 dB | 6.25 dB | ff_hot | met |
-| hd3 | ≤ −40 dBc | −53.4 dBc | ff_cold | met (also the −46 dBc stretch) |
-| bandwidth (code 31) | ≥ 1.5 GHz | 1.68 GHz | ff_cold, −20 C | met |
-| core_bandwidth (analog configuration) | ≥ 1.5 GHz | 1.68 GHz | ff_cold, −20 C | met |
-| gain_code0 | ≤ 0 dB | +1.04 dB | ss_cold, −20 C | missed, out of reach (signoff/pending) |
-| gain_code31 | ≥ 6 dB | 6.38 dB | ff_hot, 105 C | met |
-| gain_step_min | ≥ 0.01 dB | 0.095 dB | ff_hot, 105 C | met |
-| gain_step_max | ≤ 0.5 dB | 0.453 dB | ff_hot, 105 C | met |
-| noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.286 mV | ss_cold | met |
-| cm_error | ≤ 20 mV | 11.9 mV | ss_hot | met |
-| cm_phase_margin | ≥ 55 deg | 62.2 deg | ff_cold | met |
-| startup | ≤ 20 mV | 4.24 mV | ss_cold | met |
+| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 7.08 dB | tt | met |
+| function | ≥ 6 dB | 6.29 dB | ff_hot | met |
+| hd3 | ≤ −40 dBc | −53.3 dBc | ff_cold | met (also the −46 dBc stretch) |
+| bandwidth (code 31) | ≥ 1.5 GHz | 1.61 GHz | ff_cold, −20 C | met |
+| core_bandwidth (analog configuration) | ≥ 1.5 GHz | 1.61 GHz | ff_cold, −20 C | met |
+| gain_code0 | ≤ 0 dB | −0.94 dB | ss_cold, −20 C | met |
+| gain_code31 | ≥ 6 dB | 6.42 dB | ff_hot, 105 C | met |
+| gain_step_min | ≥ 0.01 dB | 0.207 dB | ff_hot, 105 C | met |
+| gain_step_max | ≤ 0.5 dB | 0.390 dB | ss_hot, −20 C | met |
+| noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.280 mV | ss_cold | met |
+| cm_error | ≤ 20 mV | 7.02 mV | ss_hot | met |
+| cm_phase_margin | ≥ 55 deg | 64.6 deg | ff_cold | met |
+| startup | ≤ 20 mV | 4.20 mV | ss_cold | met |
 | power | ≤ 13 mW | 7.35 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.67 mV | tt | met |
-| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.098 dB | tt | met |
-| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.444 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 4.70 mV | tt | missed (stretch) |
-| model_hd3 | ≤ 3 dB | 1.12 dB | ss_cold | met |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.69 mV | tt | met |
+| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.214 dB | tt | met |
+| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.383 dB | tt | met |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.84 mV | tt | missed (stretch) |
+| model_hd3 | ≤ 3 dB | 1.05 dB | ss_cold | met |
 
-The core passes DRC with zero errors and matches its schematic in LVS. The three planted faults are
-caught: the layout fault by LVS, the bias-diode fault by the hd3 row and the sense-resistor fault by
-the function row.
+The configuration also judges our own targets, which are tighter than the specification so that
+the crossed corners and the layout have room. They are not locked. The thinnest margins are the
+bandwidth and HD3 at code 0, both at ff_cold.
 
-gain_code0 is out of reach with this architecture. The gain moves about 0.9 dB over temperature at
-every code, because the pair's gm falls and its gds rises when hot, and a linear conductance law
-with steps under 0.5 dB spans only about 6.5 dB. The levels were set so that code 31 and the
-function row hold at every corner. doc/failures.rst records the three attempts, a fourth with a
-switched output conductance trim that reached +0.56 dB on the schematic, and the analysis.
+| Own row | Target | Worst | Where |
+|---|---|---|---|
+| hd3_code0 (HD3 at code 0) | ≤ −50 dBc | −50.3 dBc | ff_cold |
+| hd3_own | ≤ −50 dBc | −53.3 dBc | ff_cold |
+| gain_code0_own | ≤ −0.3 dB | −0.94 dB | ss_cold, −20 C |
+| gain_code31_own | ≥ 6.3 dB | 6.42 dB | ff_hot, 105 C |
+| gain_step_min_own, also over 20 samples | ≥ 0.05 dB | 0.207 dB | ff_hot, 105 C |
+| gain_step_max_own, also over 20 samples | ≤ 0.45 dB | 0.390 dB | ss_hot, −20 C |
+| bandwidth_own and core_bandwidth_own | ≥ 1.6 GHz | 1.61 GHz | ff_cold, −20 C |
+| peak_own (rise of any code above its 10 MHz gain) | ≤ 1 dB | 0.54 dB | ss_cold, 105 C |
+| flat245_own (any code at 245 MHz against 10 MHz) | ≤ 0.3 dB | 0.25 dB | ss_cold, 105 C |
+| cm_error_own | ≤ 15 mV | 7.02 mV | ss_hot |
 
-Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise and startup benches once at 13
-crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that the locked
-corners leave out (benches/crossed_corners.toml), on the extracted core and without mismatch. Its
-table is doc/crossed_corners.rst. Every block works at every crossing and every row holds except
-gain_code0, which misses at -20 C at all 13, worst +1.28 dB at ss with 1.26 V and wcs passives
-(listed in signoff/pending). The thinnest margins there are the function row, 6.07 dB at ff with
-1.14 V and 105 C, and hd3, -48.2 dBc at the same crossing with wcs passives.
+The gain spans 8.5 to 8.9 dB from code 0 to code 31 at each corner and temperature on the
+extracted core, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off run), and 8.8 to
+9.1 dB on the schematic (doc/gain_law.rst). The planted faults are a layout fault caught by
+LVS, a bias-diode fault caught by the hd3 row, a sense-resistor fault caught by the function row
+and an attenuator bit slip caught by the gain_step_min row.
+
+Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise and startup benches once at
+13 crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that the
+locked corners leave out (benches/crossed_corners.toml), on the extracted core and without
+mismatch. Its table is doc/crossed_corners.rst. Every row of the specification holds at every
+crossing. gain_code0 is −0.69 dB worst (ss with 1.26 V and −20 C), and the thinnest margins are
+function, 6.12 dB, and gain_code31, 6.25 dB, at ff with 1.14 V and 105 C. Three own targets miss
+there, listed in signoff/pending with their measured cause: HD3 at code 0 (−45.9 dBc) and at
+code 31 (−48.3 dBc) with wcs passives, where the pair's drain headroom is least, and the code-31
+margin of 6.3 dB.
+
+The low codes load the track-and-hold more, because the attenuator hangs 3.4 to 4.2 pF on each
+gate at code 0 (over the MIM corners) behind the 6.2 pF coupling capacitor. The datasheet gives the input capacitance.
 
 ## Use
 
@@ -119,7 +146,8 @@ Pass the tests of the measurement and netlist code:
 | `make extract` | extracts the drawn core through signoff and folds its repeated fingers (build/extracted/) |
 | `make signoff` | the whole sign-off of both configurations |
 | `make headroom` | the headroom tables in doc/ |
-| `make budget` | the gain budget table, doc/gain_budget.rst |
+| `make budget` | the gain budget table, doc/gain_budget.rst, and the gain law of every code at every corner and temperature, doc/gain_law.rst (also `make gain-law`) |
+| `make switch-sweep` | bandwidth, code 0 and response shape against the attenuator switch width, outside CI (doc/switch_sweep.rst) |
 | `make model` | compiles the Verilog-A model (build/model/pomflashdriver.osdi) |
 | `make model-sweep` | HD3 against output swing at codes 0, 16 and 31 and the gain of every code on the model fitted at tt (doc/model_sweep.rst) |
 | `make plots` | the datasheet curves in doc/plots/ |
@@ -132,13 +160,40 @@ signoff/pending and the sign-off wall time.
 ## Layout
 
 pfd_core is drawn by layout/pfd_core.py from the kit's PCells. The degeneration units stand in one
-mirrored row with a dummy at each end, the tails in four interdigitated rows with dummies, the pair
-as a common-centroid row with dummies, and the loads side by side above it with the injection row
-and the error amplifier. The input coupling network (pfd_couple), the sense resistors and the bias
-stay schematic leaves. signoff/pfd_core.toml checks DRC and LVS and simulates the core's one row on
-the extracted netlist.
+mirrored row of 49 columns with a dummy at each end, the tails in four interdigitated rows with
+dummies, the pair as a common-centroid row with dummies, and the loads side by side above it with
+the injection row. The input attenuator is two arrays of five rows beside the pair, the gp array on
+the left and the gn array its mirror image, with the bits interleaved and a dummy at each end of
+every row. The gates reach the MIMs' top plates, and the switch-side wiring lies on the bottom
+plates, so that it does not load the gates. The error amplifier and the compensation capacitor
+sit above the injection row. The core is 321 by 162 um (52,179 um2). The input coupling network
+(pfd_couple), the sense resistors and the bias stay schematic leaves. signoff/pfd_core.toml checks
+DRC and LVS and simulates the core's one row on the extracted netlist.
 
-Magic extracts every finger and unit as its own instance, about 1,000 of them. layout/merge.py folds
+Every track that carries more than 1 mA is held to half of the average current density that the
+kit's technology LEF gives its metal, that is 1 mA per um of Metal2 to Metal5, 0.5 mA per um of
+Metal1 and 0.2 mA a via cut. The currents are from an ngspice operating point of the whole driver
+at ff_cold (codes 0 and 31 alike), which has the largest currents: 2.97 mA in each pair and tail
+device, 1.86 mA in each load, 1.11 mA in each injection device and 6.03 mA in vdd and in vss.
+
+| Net | Layer | Where | Current | Width |
+|---|---|---|---|---|
+| s1, s2 | Metal3 with Metal2 under it | pair row, to the end risers | 1.55 mA | 0.84 + 0.84 um |
+| s1, s2 | Metal4 | end risers, pair row down to the tails | 1.55 mA | 2.0 um |
+| outn, outp | Metal3 with Metal5 over it | pair row, each side of the riser | 1.48 mA | 0.84 + 0.84 um |
+| outn, outp | Metal4 | risers, pair row to the loads | 2.97 mA | 3.2 um |
+| outn, outp | Metal4 | same risers, loads to the injection row | 1.11 mA | 3.2 um |
+| outn, outp | Metal1 to Metal4 stack | output end of each load, 18 cuts a level | 1.86 mA | 3.96 um |
+| vdd | Metal1 to Metal3 stack | vdd end of each load, 18 cuts a level | 1.86 mA | 3.96 um |
+| vdd | Metal3 | track over the loads | 1.86 mA | 2.0 um |
+| vdd | Metal4 | two risers to the loads and the injection row | 2.97 mA | 3.2 um |
+| vdd | Metal5 | top bus with the pin, and Cc's bottom plate | 6.03 mA | 7.0 um |
+| vss | Metal4 | bus in the left channel, tails to the pin | 6.03 mA | 6.5 um |
+| vss | Metal3 | tail rows, to the bus | 1.48 mA | 1.54 um |
+
+s1 and s2 in each tail row carry 0.74 mA, and the attenuator and degeneration tracks carry no DC.
+
+Magic extracts every finger and unit as its own instance, about 1,250 of them. layout/merge.py folds
 instances with the same nodes and parameters into one with m, which the kit's models multiply, so
 the folded netlist is the same circuit and simulates about six times faster. Both configurations
 simulate it (the `extracted` key). The kit draws the mismatch of an m group once, as it does for the
@@ -167,7 +222,7 @@ doc/datasheet.rst is the datasheet.
 | model/ | the Verilog-A model and its make rule |
 | benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup), their harness, the model bench and the crossed corners |
 | pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction and the model's fits |
-| scripts/ | generators of the headroom, gain budget, results and crossed-corner tables, the datasheet curves and the model sweep |
+| scripts/ | generators of the headroom, gain budget, gain law, switch sweep, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
 | tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, the planted faults in tests/faults |
