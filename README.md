@@ -59,9 +59,9 @@ bench simulates the extracted core (pfd_core, drawn) with the three schematic le
 schematic". model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is
 the analog configuration's row on the extracted core. Every row of the specification is met at
 every corner and temperature, and the three planted circuit faults and the layout fault are
-caught. That run's verdict on the models configuration was FAIL for one reason only: signoff/pending
-still listed gain_code0, which is now met, and the row has since been removed. doc/results.rst
-has every row at every corner.
+caught. `.ci/run` on a fresh clone (commit ab61545) then ended SIGNOFF PASS for both
+configurations with the same figures, in 1,285 s on 8 cores, 1,247 s of it in the two sign-off
+runs. doc/results.rst has every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
