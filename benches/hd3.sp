@@ -21,34 +21,29 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* tone for 500 mVppd out
-ac lin 1 $&tone $&tone
-let amplitude = 0.125 / abs(v(outp) - v(outn))
-let negative = -amplitude
-alter @vsigp[sin] [ 0.9 $&amplitude $&tone ]
-alter @vsign[sin] [ 0.9 $&negative $&tone ]
-
-* M cycles in N samples after settling
+* code 31, then code 0, where the sources swing most
 save outp outn inp inn vdd vsup#branch
-tran $&sample $&stop $&start $&maxstep
-linearize
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let supply_w = -v(vdd) * i(vsup)
-wrdata hd3.txt vout vin supply_w
+foreach record 31 0
+  alter vcode = $record
 
-* the same swing at code 0, where the sources swing most
-alter vcode = 0
-ac lin 1 $&tone $&tone
-let amplitude = 0.125 / abs(v(outp) - v(outn))
-let negative = -amplitude
-alter @vsigp[sin] [ 0.9 $&amplitude $&tone ]
-alter @vsign[sin] [ 0.9 $&negative $&tone ]
-tran $&sample $&stop $&start $&maxstep
-linearize
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let supply_w = -v(vdd) * i(vsup)
-wrdata hd3_code0.txt vout vin supply_w
+  * tone for 500 mVppd out
+  ac lin 1 $&tone $&tone
+  let amplitude = 0.125 / abs(v(outp) - v(outn))
+  let negative = -amplitude
+  alter @vsigp[sin] [ 0.9 $&amplitude $&tone ]
+  alter @vsign[sin] [ 0.9 $&negative $&tone ]
+
+  * M cycles in N samples after settling
+  tran $&sample $&stop $&start $&maxstep
+  linearize
+  let vout = v(outp) - v(outn)
+  let vin = v(inp) - v(inn)
+  let supply_w = -v(vdd) * i(vsup)
+  if $record = 31
+    wrdata hd3.txt vout vin supply_w
+  else
+    wrdata hd3_code0.txt vout vin supply_w
+  end
+end
 .endc
 .end
