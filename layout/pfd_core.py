@@ -15,13 +15,16 @@ LOAD_W, LOAD_L = 4, 4.4
 CC_W, CC_L = 56, 56
 UNIT_R_W, UNIT_R_L = 1, 9
 UNIT_SW_W, UNIT_SW_L = 4, 0.13
-UNIT_C_W, UNIT_C_L = 4.0, 5.3
+UNIT_C_W, UNIT_C_L, FIXED_C_L = 4.0, 10.6, 3.2  # FIXED_C_L for the group on vdd
 GROUPS = [("vdd", 16), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]  # switch gate, units
 ATT_C_W, ATT_C_L = 9, 9
 ATT_SW_W, ATT_SW_L = 2.5, 0.13
 # Code bit of each attenuator unit, row by row from the pair's level up, outer end first. Bit k
 # has 2^k units on each gate, spread over the rows and along each row.
 ATT_ROWS = ["434243", "341434", "4240424", "341434", "434243"]
+VR_R_W, VR_R_L = 0.5, 29
+VR_SINK_W, VR_SINK_L = 5, 1.0
+VR_C_W, VR_C_L = 26, 26
 
 DUMMY_FINGERS = 2
 OUTPUT = "build/layout/pfd_core.gds"
@@ -169,6 +172,8 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap_net, span, spa
         for c in centres:
             box(CONT, c - 0.08, y0 - 0.51, c + 0.08, y0 - 0.35)
         left, right = centres[0] - 0.15, centres[-1] + 0.15
+        if len(gates) == 1:  # a lone gate's bar spans its poly, for the least Metal1 area
+            left, right = min(left, gates[0].left), max(right, gates[0].right)
         if source is None:
             left, right = strips[0].left, strips[-1].right
         box(METAL[1], left, y0 - 0.56, right, y0 - 0.30)
@@ -235,7 +240,8 @@ def row_width(kind, length, finger, units):
 # DEGENERATION ARRAY
 # One column per unit: the s2 cap strip at the bottom, rppd b, the switch and its gate tracks,
 # rppd a, and the s1 cap strip at the top, mirrored about the switch row. The Metal5 strips
-# are the bottom plates of every cap and carry s1 and s2.
+# are the bottom plates of every cap and carry s1 and s2. Each cap sits at its strip's inner end,
+# next to its island, and the dummies take the size of their fixed neighbours.
 
 def degeneration(x0, y0):
     left, middle = [], []
@@ -246,7 +252,7 @@ def degeneration(x0, y0):
 
     pitch = grid(max(UNIT_C_W + 1.8, UNIT_SW_W + 1.0, UNIT_R_W + 4.0))  # TopMetal1 space between cap plates
     mim_x = grid((pitch - UNIT_C_W) / 2)
-    strip = UNIT_C_L + 1.2
+    strip = max(UNIT_C_L, FIXED_C_L) + 1.2
     line_x = grid(mim_x + UNIT_C_W + 0.5)         # rppd Metal2 lines, in the gap between caps
     rppd_x = grid(line_x - UNIT_R_W / 2)
     s_x, d_x = 0.8 + 0.45 * UNIT_SW_W, 0.8 + 0.65 * UNIT_SW_W  # switch source and drain lines
@@ -300,11 +306,12 @@ def degeneration(x0, y0):
             lane_y = lane(k, upper) if k is not None else None
 
             # cap, its top plate taken out to a Metal5 island
-            mim_y = at(0.6) if not upper else at(0.6 + UNIT_C_L)
-            place("cmim", {"w": um(UNIT_C_W), "l": um(UNIT_C_L)}, cx + mim_x, mim_y)
+            length = FIXED_C_L if k is None or GROUPS[k][0] == "vdd" else UNIT_C_L
+            mim_y = at(strip - 0.6 - length) if not upper else at(strip - 0.6)
+            place("cmim", {"w": um(UNIT_C_W), "l": um(length)}, cx + mim_x, mim_y)
             tm_x1, tm_x2 = cx + mim_x + 0.49, cx + mim_x + UNIT_C_W - 0.49
             island = span(strip + 0.3, strip + 1.6)
-            tab = span(1.09, strip + 1.58)
+            tab = span(strip - 0.11 - length, strip + 1.58)
             box(METAL[6], tm_x1, tab[0], tm_x2, tab[1])
             centre = (island[0] + island[1]) / 2
             vias(5, cx + mim_x + UNIT_C_W / 2 - 0.21, centre - 0.21, cx + mim_x + UNIT_C_W / 2 + 0.21, centre + 0.21)
@@ -373,7 +380,8 @@ def degeneration(x0, y0):
 # lane for each of its bits, partly beyond the plates. The top plates of the working units are
 # joined on TopMetal1 and reach the gate through one stack at the array's inner corner, below the
 # first row. A dummy ends each row, its plates and its switch on vdd, and takes both plates
-# together through a tab beyond the row.
+# together through a tab beyond the row. The working switches' sources reach a vr lane along
+# each row, just above the n-well tap, which stays on vdd.
 
 def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
     """One array, drawn as gp's left of the centre line; with mirror_at set it is gn's."""
@@ -392,6 +400,7 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
         x1, x2 = x0 + first * pitch_x, x0 + columns * pitch_x
         tap("ntap1", x1 + 0.5, x2 - 0.5, yr + 0.8, 1.0, "vdd", vdd_x)
         box(NWELL, x1 + 0.2, yr + 0.5, x2 - 0.2, yr + 6.0)
+        track("vr", 3, x1 + 0.5, yr + 2.1, x2, yr + 2.6)
         present = sorted(set(bits) - {None})
         code_y = {bit: yr + 6.6 + 0.9 * j for j, bit in enumerate(present)}
         node_y = {bit: yr + 6.6 + 0.9 * (j + len(present)) for j, bit in enumerate(present)}
@@ -404,7 +413,7 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
             cx = x1 + i * pitch_x
             place("cmim", {"w": um(ATT_C_W), "l": um(ATT_C_L)}, cx + 0.9, yr + 0.9)
 
-            # switch, the gate contact above it and the source down to the tap
+            # switch and the gate contact above it
             sx, sy = cx + 2.0, yr + 2.6
             place("pmos", params, sx, sy)
             g, top_y = sx + gate_x, sy + ATT_SW_W
@@ -412,8 +421,8 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
             box(POLY, g - 0.18, top_y + 0.25, g + 0.18, top_y + 0.61)
             box(CONT, g - 0.08, top_y + 0.35, g + 0.08, top_y + 0.51)
             box(METAL[1], g - 0.13, top_y + 0.25, g + 0.13, top_y + 0.61)
-            box(METAL[1], sx + source.left, yr + 1.7, sx + source.right, sy + 0.1)
             if bit is None:
+                box(METAL[1], sx + source.left, yr + 1.7, sx + source.right, sy + 0.1)
                 box(METAL[1], sx + drain.left, yr + 1.7, sx + drain.right, sy + 0.1)
                 box(METAL[1], sx + source.left, top_y - 0.1, sx + source.right, top_y + 0.61)
                 box(METAL[1], sx + source.left, top_y + 0.25, g + 0.13, top_y + 0.61)
@@ -428,6 +437,8 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
                 vias(5, cut, yr + 5.19, cut + 0.42, yr + 5.61)
                 continue
             working.add((r, first + i))
+            box(METAL[1], sx + source.left, yr + 2.1, sx + source.right, sy + 0.1)
+            stack(sx + source.center().x - 0.15, yr + 2.1, sx + source.center().x + 0.15, yr + 2.6, 1, 3)
             box(METAL[1], sx + drain.left, sy + 0.5, cx + 3.6, sy + 1.0)
             stack(cx + 3.1, sy + 0.5, cx + 3.6, sy + 1.0, 1, 5)
             y = node_y[bit]
@@ -480,6 +491,7 @@ def build():
                            (EA_FINGERS, EA_UNITS), (MIRROR_FINGERS, MIRROR_UNITS)):
         assert fingers % units == 0, "fingers must split evenly into units"
     assert TAIL_UNITS * 2 % TAIL_ROWS == 0
+    assert (VR_SINK_W, VR_SINK_L) == (EA_TAIL_W / EA_TAIL_FINGERS, EA_TAIL_L), "the vr sink is one EA tail finger"
     for k in range(5):
         assert sum(row.count(str(k)) for row in ATT_ROWS) == 2 ** k, "bit k needs 2^k attenuator units"
 
@@ -556,6 +568,7 @@ def build():
         att_top = attenuator(gate_y, x_att, y_att, gp_stack, -LANE_END, -6.6, nodes_x, suffix)
     mirror_at = None
     centre = (grid(left - 7.3), grid(right + 7.3))  # between the arrays
+    vr_x = left - 9.5  # vr riser in the inner dummy column, clear of its vdd stack
 
     # loads, side by side over the pair, with 18 cuts a level at each end
     y_load = y_pair + PAIR_W / PAIR_FINGERS + 2.0
@@ -582,8 +595,11 @@ def build():
     # error amplifier and its mirror, right of the compensation cap
     ea_left = middle + 19.5
     y_ea_tail = inj["top"] + 4.0
-    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (DUMMY_FINGERS, None, None, None)]
-    mos_row("nmos", EA_TAIL_L, EA_TAIL_W / EA_TAIL_FINGERS, units, ea_left, y_ea_tail, ["ea", "vss"], ["vbn"], "vss", centre)
+    # the vr sink is one more finger beside the tail, its track out to both vr risers
+    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (1, "vss", "vr", "vbn"),
+             (DUMMY_FINGERS, None, None, None)]
+    mos_row("nmos", EA_TAIL_L, EA_TAIL_W / EA_TAIL_FINGERS, units, ea_left, y_ea_tail, ["ea", "vss", "vr"], ["vbn"],
+            "vss", centre, {"vr": (vr_x - 1.0, 2 * middle - vr_x + 1.0)})
     y_ea = y_ea_tail + EA_TAIL_W / EA_TAIL_FINGERS + 4.0
     units = interdigitated(EA_UNITS, EA_FINGERS // EA_UNITS, ("ea", "na", "cms"), ("ea", "vcmfb", "vcmref"))
     finger = EA_W / EA_FINGERS
@@ -620,6 +636,31 @@ def build():
     top_y = y_cc + CC_L + 1.6
     track("vdd", 5, xl, top_y - 2.0, xr, top_y)
     pin("vdd", 5, x_cc + 24.5, top_y - 2.0, x_cc + 31.5, top_y)
+
+    # attenuator return
+    # The two vr risers are joined under Cc by a link 3 um wide on Metal3 and Metal4, because the
+    # arrays' differential currents flow through it. It clears the vcmfb riser's top and the top
+    # rows' vr lanes.
+    link = (cy + 1.2, cy + 4.2)
+    for x in (vr_x, 2 * middle - vr_x):
+        riser("vr", x, y_att + 2.1, link[1], 2.0)
+    stack(vr_x - 1.0, link[0], 2 * middle - vr_x + 1.0, link[1], 3, 4)
+
+    # decoupling cap right of Cc, its bottom plate on the vdd bus and its top plate down to the link
+    x_cv, y_cv = x_cc + CC_W + 1.8, top_y - VR_C_L - 0.6
+    place("cmim", {"w": um(VR_C_W), "l": um(VR_C_L)}, x_cv, y_cv)
+    tab_x = x_cv + VR_C_W / 2
+    stack(tab_x - 1.1, link[0], tab_x + 1.1, link[0] + 0.9, 4, 5)
+    vias(5, tab_x - 0.21, link[0] + 0.24, tab_x + 0.21, link[0] + 0.66)
+    box(METAL[6], tab_x - 1.1, link[0] - 0.3, tab_x + 1.1, y_cv + 1.0)
+
+    # resistor from vdd under Cc, its lower end on the link and its upper end on Cc's bottom plate
+    x_r, y_r = x_cc + 4.0, link[0] - 2.0
+    place("rppd", {"w": um(VR_R_W), "l": um(VR_R_L)}, x_r, y_r)
+    box(METAL[2], x_r + 0.02, y_r - 0.43, x_r + VR_R_W - 0.02, link[0] + 0.5)
+    vias(1, x_r + 0.02, y_r - 0.43, x_r + VR_R_W - 0.02, y_r - 0.13)
+    vias(2, x_r + 0.02, link[0] + 0.05, x_r + VR_R_W - 0.02, link[0] + 0.45)
+    stack(x_r + 0.02, y_r + VR_R_L + 0.13, x_r + VR_R_W - 0.02, y_r + VR_R_L + 0.73, 1, 5)
 
     # outer channels; the code risers climb to the attenuator's top row
     for side in (-1, 1):
