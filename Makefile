@@ -1,5 +1,5 @@
 CONFIG := signoff/pomflashdriver.toml
-BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup model
+BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step model
 CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
@@ -81,7 +81,7 @@ results:
 # MOS, resistor and capacitor corners that the locked corners leave out, one ngspice thread a run.
 CROSSED_CONFIG := benches/crossed_corners.toml
 CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSED_CONFIG))
-CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup
+CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup step
 JOBS ?= $(shell nproc)
 
 crossed: all
