@@ -22,9 +22,11 @@ PROBED = (0, 31)
 FREQUENCY = 10e6
 JOBS = 3
 CODE_PINS = ["g4", "g3", "g2", "g1", "g0"]
+# Each array's section of the core, its ports, and the core nodes that the copy takes from the
+# driver through a buffer (the attenuator switches return to vr).
 ARRAYS = {
-    "degeneration": ("DEGENERATION ARRAY", ["s1", "s2"]),
-    "attenuator": ("INPUT ATTENUATOR", ["gp", "gn"]),
+    "degeneration": ("DEGENERATION ARRAY", ["s1", "s2"], []),
+    "attenuator": ("INPUT ATTENUATOR", ["gp", "gn"], ["vr"]),
 }
 PROBE_VALUES = ("degeneration_ms", "attenuator_p_ff", "attenuator_n_ff")
 HEADING = re.compile(r"^\*\s+[A-Z][A-Z0-9 -]*$")   # a section title of a cell
@@ -50,12 +52,12 @@ def nodes(line):
     return plain[:-1]
 
 
-def probe_subckt(name, title, ports):
+def probe_subckt(name, title, ports, buffered):
     """A copy of one array of the core as its own subcircuit, with the code pins, vdd and vss."""
     lines = section(title)
     core_ports = set((ROOT / "cells/pfd_core.sp").read_text().split(".subckt pfd_core", 1)[1]
                      .splitlines()[0].split())
-    outer = ports + CODE_PINS + ["vdd", "vss"]
+    outer = ports + CODE_PINS + buffered + ["vdd", "vss"]
     used = {node for line in lines for node in nodes(line)}
 
     # a core port outside the copy's ports would float in the copy
@@ -74,18 +76,21 @@ def deck(corner, temp):
         "",
         "* ARRAY PROBES",
         "* Copies of the two arrays, on their own nodes and biased at the driver's operating point.",
-        "* The code pins are buffered so that the probes load nothing in the driver.",
+        "* The code pins and the nodes the copies take from the core are buffered, so that the probes",
+        "* load nothing in the driver.",
     ]
-    for name, (title, ports) in ARRAYS.items():
-        lines += probe_subckt(f"probe_{name}", title, ports)
+    for name, (title, ports, buffered) in ARRAYS.items():
+        lines += probe_subckt(f"probe_{name}", title, ports, buffered)
     lines += [f"e{pin} probe_{pin} 0 {pin} 0 1" for pin in CODE_PINS]
     code_pins = " ".join(f"probe_{pin}" for pin in CODE_PINS)
     for name, dc in (("degeneration", 0.25), ("attenuator", 0.6)):
+        buffered = ARRAYS[name][2]
+        lines += [f"e{node} probe_{node} 0 xdut.xdrv.xcore.{node} 0 1" for node in buffered]
         lines += [
             f"v{name}bias {name}_bias 0 {dc}",
             f"v{name}p {name}_p {name}_bias dc 0 ac 0.5",
             f"v{name}n {name}_n {name}_bias dc 0 ac 0.5 180",
-            f"x{name} {name}_p {name}_n {code_pins} vdd 0 probe_{name}",
+            f"x{name} {name}_p {name}_n {code_pins} {' '.join(f'probe_{node}' for node in buffered)} vdd 0 probe_{name}",
         ]
 
     omega = 2 * math.pi * FREQUENCY

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from headroom import DRIVER, MODELS, ROOT, corners, header  # noqa: E402
 from pfdmeas.cmloop import loop_gain  # noqa: E402
+from pfdmeas.step import EDGES_S, HOLD_S, TOLERANCE_V, settling  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")
@@ -29,6 +30,17 @@ OPEN_LOOP = [
     "vprobe cmsense cms dc 0 ac 1",
     "iprobe 0 cms dc 0 ac 0",
 ]
+STEP = [
+    f".include {ROOT}/benches/harness.inc",
+    "vsigp sigp 0 dc 0.9 ac 0.5 pwl(0 0.9)",
+    "vsign sign 0 dc 0.9 ac 0.5 180 pwl(0 0.9)",
+    "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+]
+EDGE_S = 30e-12
+SHOWN_EDGE_S = EDGES_S[1]
+SHOWN_SPAN_S = 1.5e-9
+BANDWIDTH_LIMIT_HZ = 1.5e9
+LOW_FREQUENCY_LIMIT_DB = -0.1
 
 
 def extracted_header(corner):
@@ -66,13 +78,49 @@ def gain_and_common_mode(folder, corner):
     return table[:, 1], table[:, 2]
 
 
-def responses(folder, corner, codes):
+def responses(folder, corner, codes, sweep="ac dec 40 10e6 10e9"):
     body = ["set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        body += [f"alter vcode = {code}", "ac dec 40 10e6 10e9", "let response = db(v(outp) - v(outn))",
+        body += [f"alter vcode = {code}", sweep, "let response = db(v(outp) - v(outn))",
                  f"wrdata response_{code}.txt response", "destroy all"]
     tables = simulate(folder, "response", corner, body, [f"response_{code}.txt" for code in codes])
     return {code: tables[f"response_{code}.txt"] for code in codes}
+
+
+def bandwidth(frequency, response):
+    """Last falling crossing 3 dB below the 10 MHz gain, the rule of benches/ac.sp."""
+    target = np.interp(10e6, frequency, response) - 3
+    above = response > target
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    if falling.size == 0:
+        return np.nan
+    index = falling[-1]
+    fraction = (response[index] - target) / (response[index] - response[index + 1])
+    return frequency[index] + fraction * (frequency[index + 1] - frequency[index])
+
+
+def pwl(levels):
+    points, previous = ["0 0.9"], "0.9"
+    for edge, level in zip(EDGES_S, levels):
+        points += [f"{edge:g} {previous}", f"{edge + EDGE_S:g} {level}"]
+        previous = level
+    return " ".join(points)
+
+
+def steps(folder, corner, codes):
+    positive = pwl(["$&low", "$&high", "$&low"])
+    negative = pwl(["$&high", "$&low", "$&high"])
+    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "save outp outn"]
+    for code in codes:
+        # input levels for +-250 mV out
+        body += [f"alter vcode = {code}", "ac lin 1 10e6 10e6", "let deviation = 0.125 / abs(v(outp) - v(outn))",
+                 "let low = 0.9 - deviation", "let high = 0.9 + deviation"]
+
+        body += [f"alter @vsigp[pwl] = [ {positive} ]", f"alter @vsign[pwl] = [ {negative} ]",
+                 f"tran 5e-12 {EDGES_S[-1] + HOLD_S:g} 0 5e-12", "let vout = v(outp) - v(outn)",
+                 f"wrdata step_{code}.txt vout", "destroy all"]
+    tables = simulate(folder, "step", corner, body, [f"step_{code}.txt" for code in codes], STEP)
+    return {code: tables[f"step_{code}.txt"] for code in codes}
 
 
 def common_mode_loop(folder, corner, codes):
@@ -103,7 +151,8 @@ def main():
     output.mkdir(parents=True, exist_ok=True)
     plt.rcParams.update({"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9})
     chosen = corners()
-    typical = next(corner for corner in chosen if corner["name"] == "tt")
+    named = {corner["name"]: corner for corner in chosen}
+    typical = named["tt"]
 
     with tempfile.TemporaryDirectory() as folder:
         spiceinit = (MODELS.parent / ".spiceinit").read_text()
@@ -150,6 +199,65 @@ def main():
             axes.legend(fontsize=7)
         figure.tight_layout()
         figure.savefig(output / "cmloop.png")
+
+        # BANDWIDTH AGAINST CODE
+        figure, axes = plt.subplots()
+        for name in ("tt", "ff_cold", "ss_cold"):
+            corner = named[name]
+            tables = responses(folder, corner, range(32), "ac dec 20 1e6 1e10")
+            bandwidths = [bandwidth(tables[code][:, 0], tables[code][:, 1]) / 1e9 for code in range(32)]
+            axes.plot(range(32), bandwidths, marker=".", label=f"{name} ({corner['temp']} C)")
+            print(f"plots: bandwidth at {name} done", file=sys.stderr)
+        axes.axhline(BANDWIDTH_LIMIT_HZ / 1e9, color="gray", linestyle="--", linewidth=1)
+        axes.set(xlabel="code", ylabel="-3 dB bandwidth (GHz)", title="Bandwidth against code, extracted core")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+        figure.tight_layout()
+        figure.savefig(output / "bandwidth_code.png")
+
+        # STEP RESPONSE OF CODES 0, 16 AND 31
+        figure, (full, detail) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+        for code, table in steps(folder, typical, (0, 16, 31)).items():
+            time, vout = table[:, 0], table[:, 1]
+            measured = settling(time, vout)
+            settle = f"settles in {measured['settle_ps']:.0f} ps"
+            print(f"plots: step at code {code} {settle}, overshoot {measured['overshoot_pct']:.1f} %", file=sys.stderr)
+            final = np.interp(SHOWN_EDGE_S + HOLD_S, time, vout) * 1e3
+            shown = (time >= SHOWN_EDGE_S) & (time <= SHOWN_EDGE_S + SHOWN_SPAN_S)
+            for axes in (full, detail):
+                axes.plot((time[shown] - SHOWN_EDGE_S) * 1e12, vout[shown] * 1e3, label=f"code {code}, {settle}")
+                axes.axhspan(final - TOLERANCE_V * 1e3, final + TOLERANCE_V * 1e3, color="gray", alpha=0.12,
+                             linewidth=0)
+        detail.set_ylim(final - 5 * TOLERANCE_V * 1e3, final + 5 * TOLERANCE_V * 1e3)
+        full.set(ylabel="differential output (mV)", title="Step response at tt, 27 C, extracted core")
+        detail.set(xlabel="time after the edge (ps)", ylabel="near the final value (mV)")
+        for axes in (full, detail):
+            axes.grid(True, alpha=0.3)
+        full.legend(fontsize=7)
+        figure.tight_layout()
+        figure.savefig(output / "step.png")
+
+        # LOW-FREQUENCY RESPONSE
+        figure, (full, detail) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+        for name, style in (("tt", "-"), ("ff_hot", "-.")):
+            corner = named[name]
+            tables = responses(folder, corner, (0, 16, 31), "ac dec 20 1e3 1e8")
+            for index, (code, table) in enumerate(tables.items()):
+                frequency, relative = table[:, 0], table[:, 1] - np.interp(10e6, table[:, 0], table[:, 1])
+                color = f"C{index}"
+                for axes in (full, detail):
+                    axes.semilogx(frequency, relative, color=color, linestyle=style,
+                                  label=f"code {code}, {name} ({corner['temp']} C)")
+                    axes.plot(1e6, np.interp(1e6, frequency, relative), color=color, marker="o", markersize=4)
+        for axes in (full, detail):
+            axes.axhline(LOW_FREQUENCY_LIMIT_DB, color="gray", linestyle="--", linewidth=1)
+            axes.grid(True, which="both", alpha=0.3)
+        detail.set_ylim(5 * LOW_FREQUENCY_LIMIT_DB, -LOW_FREQUENCY_LIMIT_DB)
+        full.set(ylabel="gain relative to 10 MHz (dB)", title="Low-frequency response, extracted core")
+        detail.set(xlabel="frequency (Hz)", ylabel="near 0 dB (dB)")
+        full.legend(fontsize=7)
+        figure.tight_layout()
+        figure.savefig(output / "lowfreq.png")
 
 
 if __name__ == "__main__":
