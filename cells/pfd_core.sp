@@ -18,38 +18,38 @@ xmt2 s2 vbn vss vss sg13_lv_nmos w=1500u l=1u ng=300
 xr0a s1 d0a vss rppd w=1u l=9u m=16                     ; fixed units, Rs0 near 120 ohm with the tails
 xs0 d0a vdd d0b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=16
 xr0b d0b s2 vss rppd w=1u l=9u m=16
-xc0a d0a s1 cap_cmim w=4u l=3.2u m=16                   ; 19 fF
-xc0b d0b s2 cap_cmim w=4u l=3.2u m=16
+xc0a d0a s1 cap_cmim w=2.7u l=2.4u m=16                 ; 10 fF
+xc0b d0b s2 cap_cmim w=2.7u l=2.4u m=16
 
 xr1a s1 d1a vss rppd w=1u l=9u m=1                      ; g0
 xs1 d1a g0 d1b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xr1b d1b s2 vss rppd w=1u l=9u m=1
-xc1a d1a s1 cap_cmim w=4u l=10.6u m=1                   ; 64 fF
-xc1b d1b s2 cap_cmim w=4u l=10.6u m=1
+xc1a d1a s1 cap_cmim w=4u l=13.8u m=1                   ; 83 fF
+xc1b d1b s2 cap_cmim w=4u l=13.8u m=1
 
 xr2a s1 d2a vss rppd w=1u l=9u m=2                      ; g1
 xs2 d2a g1 d2b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=2
 xr2b d2b s2 vss rppd w=1u l=9u m=2
-xc2a d2a s1 cap_cmim w=4u l=10.6u m=2
-xc2b d2b s2 cap_cmim w=4u l=10.6u m=2
+xc2a d2a s1 cap_cmim w=4u l=13.8u m=2
+xc2b d2b s2 cap_cmim w=4u l=13.8u m=2
 
 xr3a s1 d3a vss rppd w=1u l=9u m=4                      ; g2
 xs3 d3a g2 d3b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=4
 xr3b d3b s2 vss rppd w=1u l=9u m=4
-xc3a d3a s1 cap_cmim w=4u l=10.6u m=4
-xc3b d3b s2 cap_cmim w=4u l=10.6u m=4
+xc3a d3a s1 cap_cmim w=4u l=13.8u m=4
+xc3b d3b s2 cap_cmim w=4u l=13.8u m=4
 
 xr4a s1 d4a vss rppd w=1u l=9u m=8                      ; g3
 xs4 d4a g3 d4b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=8
 xr4b d4b s2 vss rppd w=1u l=9u m=8
-xc4a d4a s1 cap_cmim w=4u l=10.6u m=8
-xc4b d4b s2 cap_cmim w=4u l=10.6u m=8
+xc4a d4a s1 cap_cmim w=4u l=13.8u m=8
+xc4b d4b s2 cap_cmim w=4u l=13.8u m=8
 
 xr5a s1 d5a vss rppd w=1u l=9u m=16                     ; g4
 xs5 d5a g4 d5b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=16
 xr5b d5b s2 vss rppd w=1u l=9u m=16
-xc5a d5a s1 cap_cmim w=4u l=10.6u m=16
-xc5b d5b s2 cap_cmim w=4u l=10.6u m=16
+xc5a d5a s1 cap_cmim w=4u l=13.8u m=16
+xc5b d5b s2 cap_cmim w=4u l=13.8u m=16
 
 * INPUT ATTENUATOR
 * A unit MIM from each gate to vr for every code bit that is low, so the gate divider

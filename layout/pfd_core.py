@@ -15,7 +15,8 @@ LOAD_W, LOAD_L = 4, 4.4
 CC_W, CC_L = 56, 56
 UNIT_R_W, UNIT_R_L = 1, 9
 UNIT_SW_W, UNIT_SW_L = 4, 0.13
-UNIT_C_W, UNIT_C_L, FIXED_C_L = 4.0, 10.6, 3.2  # FIXED_C_L for the group on vdd
+UNIT_C_W, UNIT_C_L = 4.0, 13.8
+FIXED_C_W, FIXED_C_L = 2.7, 2.4  # the group on vdd; TopMetal1 needs 1.64 um across its tab
 GROUPS = [("vdd", 16), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]  # switch gate, units
 ATT_C_W, ATT_C_L = 9, 9
 ATT_SW_W, ATT_SW_L = 2.5, 0.13
@@ -306,10 +307,12 @@ def degeneration(x0, y0):
             lane_y = lane(k, upper) if k is not None else None
 
             # cap, its top plate taken out to a Metal5 island
-            length = FIXED_C_L if k is None or GROUPS[k][0] == "vdd" else UNIT_C_L
+            fixed = k is None or GROUPS[k][0] == "vdd"
+            cap_w, length = (FIXED_C_W, FIXED_C_L) if fixed else (UNIT_C_W, UNIT_C_L)
+            cap_x = cx + mim_x + (UNIT_C_W - cap_w) / 2
             mim_y = at(strip - 0.6 - length) if not upper else at(strip - 0.6)
-            place("cmim", {"w": um(UNIT_C_W), "l": um(length)}, cx + mim_x, mim_y)
-            tm_x1, tm_x2 = cx + mim_x + 0.49, cx + mim_x + UNIT_C_W - 0.49
+            place("cmim", {"w": um(cap_w), "l": um(length)}, cap_x, mim_y)
+            tm_x1, tm_x2 = cap_x + 0.49, cap_x + cap_w - 0.49
             island = span(strip + 0.3, strip + 1.6)
             tab = span(strip - 0.11 - length, strip + 1.58)
             box(METAL[6], tm_x1, tab[0], tm_x2, tab[1])
