@@ -5,8 +5,8 @@ pomflashdriver is the fully differential programmable-gain driver between the tr
 the 5-bit flash of one channel of a time-interleaved wireline ADC on IHP SG13G2. It is an
 open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A 5-bit code
 sets the gain through two arrays. It switches an rppd degeneration array between the pair's
-sources, and a MIM attenuator from each gate to vdd that hangs more capacitance on the gates the
-lower the code, so the gain rises with the code from -0.9 to -2.1 dB at code 0 to 6.4 to 7.9 dB
+sources, and a MIM attenuator from each gate to an internal return node that hangs more capacitance
+on the gates the lower the code, so the gain rises with the code from -0.9 to -2.1 dB at code 0 to 6.4 to 7.9 dB
 at code 31 over the corners, in steps of 0.21 to 0.39 dB. A common-mode loop holds the outputs on
 the 0.65 V reference at every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
 replica of the pair. The core is drawn and every figure of the transistors below comes from its
@@ -26,7 +26,7 @@ Block diagram
                       vss            vss
 
        inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn     vgcm from the replica bias (pfd_bias)
-       gp ─┤├─ PMOS to vdd while the bit is low, 2^k units of 123 fF for bit k, the same on gn
+       gp ─┤├─ PMOS to vr while the bit is low, 2^k units of 123 fF for bit k, the same on gn
        outp ─19k─┬─19k─ outn   cms ─► error amplifier ◄─ vcmref ─► vcmfb (4.7 pF to vdd)
 
 .. list-table::
@@ -116,15 +116,16 @@ on the extracted core alone, and model_hd3 compares the Verilog-A model with the
 .. include:: results.rst
 
 Every row of the specification is met at every corner and temperature on the extracted core.
-The thinnest margins are the bandwidth, 1.61 GHz at ff_cold and -20 C, and the function row,
-6.29 dB at ff_hot. The offset stretch goal is missed (5.84 mV sigma at code 0, input-referred).
+The thinnest margins are the function row, 6.38 dB at ff_hot, and gain_code31, 6.42 dB at ff_hot
+and 105 C. The offset stretch goal is missed (5.74 mV sigma at code 0, input-referred).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
-doc/crossed_corners.rst). Every row of the specification holds there. gain_code0 is -0.69 dB
-worst, at ss with 1.26 V and -20 C. The function row keeps 6.12 dB and code 31 6.25 dB at ff with
-1.14 V and 105 C, and HD3 reads -48.3 dBc at code 31 and -45.9 dBc at code 0 at the same crossing
-with wcs passives, where the pair has the least drain headroom.
+doc/crossed_corners.rst). Every row of the specification holds there, and so do the every-code
+rows below. gain_code0 is -0.69 dB worst, at ss with 1.26 V and -20 C. The function row keeps
+6.20 dB and code 31 6.25 dB at ff with 1.14 V and 105 C, and HD3 reads -47.9 dBc at code 31 and
+-46.2 dBc at code 0 at the same crossing with wcs passives, where the pair has the least drain
+headroom. The least bandwidth of any code there is 1.68 GHz and the slowest step 703 ps.
 
 Other figures
 -------------
@@ -135,9 +136,12 @@ Other figures
    * - Figure
      - Value
      - Source
-   * - high-pass corner of the input coupling, code 31
-     - 34 to 230 kHz over corners and temperatures, the highest at ff_hot and 105 C, likely because the off attenuator switches leak there (not isolated in a run)
+   * - high-pass corner of the input coupling, highest of the 32 codes
+     - 45 to 91 kHz over corners and temperatures, the highest at ff_hot and 105 C (code 31), where the gate resistor is least
      - ac bench (highpass_khz), last whole sign-off run, extracted core
+   * - gate time constant at code 0, the longest of any code
+     - 2.6 us (ff_hot) to 7.1 us (ss_cold)
+     - startup bench (gate_tau_us), last whole sign-off run
    * - input common mode to output common mode at 245 MHz, worst of codes 0 and 31
      - -1.4 to +1.8 dB
      - cmt bench, signoff sim at each corner, extracted core
@@ -145,26 +149,25 @@ Other figures
      - -1.1 to -0.9 dB
      - cmt bench, as above
    * - input capacitance at inp, 245 MHz, code 0
-     - 2.26 to 2.70 pF
+     - 2.26 to 2.65 pF
      - cmt bench, as above (the coupling MIM's bottom plate is not in the schematic of pfd_couple)
    * - input capacitance at inp, 245 MHz, code 31
-     - 0.83 to 0.89 pF
+     - 0.83 to 0.90 pF
      - cmt bench, as above
    * - area of the drawn core
-     - 52,179 um2 (pfd_core.area_um2), 321 by 162 um
+     - 57,640 um2 (pfd_core.area_um2), 321 by 179 um
      - signoff run of signoff/pfd_core.toml
    * - supply power at tt, full-scale tone at code 31
-     - 7.35 mW
+     - 7.36 mW
      - hd3 bench, last whole sign-off run
    * - gain of every code at tt
      - doc/model_sweep.rst, second table
      - ac runs of the extracted core at tt (make model-sweep)
 
 The input capacitance grows as the code falls, because the attenuator hangs up to 31 units of
-123 fF on each gate behind the 6.2 pF coupling capacitor. The track-and-hold must drive 2.7 pF at
-code 0, and with the 50 ohm source the response at code 0 is 2.5 dB down at 1.5 GHz at ss_cold
-and -20 C on the schematic (doc/switch_sweep.rst), while code 31 holds 1.61 GHz or more on the
-extracted core. The bandwidth row of the specification is stated at code 31.
+123 fF on each gate behind the 6.2 pF coupling capacitor, so the track-and-hold must drive up to
+2.65 pF at code 0. The degeneration array gives the codes different lead to make up for it, and
+every code keeps at least 1.74 GHz (below).
 
 The track-and-hold must keep its common-mode ripple near 245 MHz below what the flash tolerates,
 because the split tails give no common-mode rejection of their own and that ripple reaches the
@@ -180,10 +183,83 @@ and the HD3 curve from the Verilog-A model fitted at tt (``make model-sweep``).
 
 .. image:: plots/response.png
 
-No code rises more than 0.54 dB above its 10 MHz gain up to 2 GHz, and none moves more than
-0.25 dB at 245 MHz (ss_cold and 105 C, ac bench in the last whole sign-off run). The small rise
-at the low codes comes from the attenuator switches' RC, which lets the attenuation fade at high
+No code rises more than 0.44 dB above its 10 MHz gain up to 2 GHz, and none moves more than
+0.14 dB at 245 MHz (ss_cold and 105 C, ac bench in the last whole sign-off run). The rise at the
+low codes comes from the attenuator switches' RC, which lets the attenuation fade at high
 frequency when the switches are weakest.
+
+Every code
+----------
+
+The specification states bandwidth, distortion and noise at code 31, but the flash sees every
+code, so the ac bench sweeps each of the 32 codes from 10 kHz to 10 GHz and the step bench drives
+codes 0, 16 and 31. The figures below are from the last whole sign-off run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - least -3 dB bandwidth of the 32 codes
+     - 1.74 GHz
+     - ff_hot, -20 C, code 15
+   * - largest departure of a code's 1 MHz gain from its 10 MHz gain
+     - 0.035 dB
+     - ff_hot, 105 C
+   * - highest high-pass corner of the 32 codes
+     - 90.9 kHz
+     - ff_hot, 105 C, code 31
+   * - settling within 7.8 mV after a full-scale step
+     - 635 ps
+     - ss_cold, code 31
+
+Settling time of a full-scale output step (500 mV differential, 30 ps edges from the 50 ohm
+source) within 7.8 mV of its final value, and the overshoot, the worse of a rising and a falling
+edge (step bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 279 ps, 0.7 %
+     - 347 ps, 0.2 %
+     - 283 ps, 1.2 %
+   * - ss_cold
+     - 516 ps, 3.6 %
+     - 501 ps, 2.1 %
+     - 635 ps, 2.8 %
+   * - ss_hot
+     - 461 ps, 3.2 %
+     - 251 ps, 1.1 %
+     - 547 ps, 2.1 %
+   * - ff_cold
+     - 332 ps, 1.1 %
+     - 396 ps, 0.3 %
+     - 311 ps, 0.4 %
+   * - ff_hot
+     - 310 ps, 1.1 %
+     - 399 ps, 0.2 %
+     - 306 ps, 0.4 %
+
+The slow corners settle last. There codes 0 and 31 overshoot by 2 to 4 % and return with a time
+constant of a few hundred picoseconds.
+
+.. image:: plots/bandwidth_code.png
+
+.. image:: plots/step.png
+
+.. image:: plots/lowfreq.png
+
+The curves of bandwidth, step and low-frequency response are from ngspice runs of the extracted
+core (``make plots``). The least bandwidth falls near code 15 at every corner, where the attenuator
+still loads the gates with 16 units and the degeneration lead is not yet at its largest. Below
+1 MHz the response follows the input coupling alone. The off attenuator switches are held at a
+positive Vgs, so they add no corner of their own.
 
 .. image:: plots/hd3_swing.png
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was simulated (R1 to R10), the first circuit was
 reviewed again once it had landed (R11 to R17), and the drawn core with the plan's two-array gain
-law and power-down mode was reviewed a third time (R18 to R24). The findings were worked by hand against the
+law and power-down mode was reviewed a third time (R18 to R24). The two-array gain law as built
+was reviewed a fourth time with power-down and start-up (R25 to R31), this time with review decks
+of every code on the extracted core as well. The findings were worked by hand against the
 requirements, the plan and the netlists. Each has a test or run in this project, named in the last
 column. Figures quoted here come from the whole sign-off run named in the README, or from the
 headroom tables that ``make headroom`` writes (doc/headroom.rst and doc/headroom_dc_coupled.rst).
@@ -34,7 +36,7 @@ Findings
      - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
      - blocker
      - Injection and pair sized against the output budget, and a MIM across each half of every degeneration unit, whose zero lifts the output pole at every code (R12).
-     - bandwidth row at five corners and three temperatures on the extracted core (1.61 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
+     - bandwidth row at five corners and three temperatures on the extracted core (2.06 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
    * - R4
      - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
      - serious
@@ -64,7 +66,7 @@ Findings
      - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
      - minor
      - Long-L tails and injection devices.
-     - offset bench, offset_stretch row over 30 samples: 5.84 mV sigma on the extracted core, printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
+     - offset bench, offset_stretch row over 30 samples: 5.74 mV sigma on the extracted core, printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
    * - R10
      - signoff reads a small mV figure as a missing unit prefix.
      - minor
@@ -79,8 +81,8 @@ Findings
    * - R12
      - A fixed capacitor between the sources put the zero at G/C, so code 0 peaked 2.7 to 3.8 dB.
      - serious
-     - A MIM across each rppd half of every unit (32 fF), switched with the unit. With the smaller Rs0 of the two-array law the low codes no longer peak much: 0.54 dB worst on the extracted core, from the attenuator switches' RC at ss_cold and 105 C (doc/failures.rst).
-     - ac bench prints peak_db and flat245_db over every code, judged by the own rows peak_own (at most 1 dB, 0.54 dB worst) and flat245_own (at most 0.3 dB, 0.25 dB worst) in signoff/pomflashdriver.toml.
+     - A MIM across each rppd half of every unit, switched with the unit, larger in the switched units (83 fF) than in the fixed ones (10 fF) since R26. The low codes peak 0.44 dB at worst on the extracted core, at ss_cold and 105 C (doc/failures.rst).
+     - ac bench prints peak_db and flat245_db over every code, judged by the own rows peak_own (at most 1 dB, 0.44 dB worst) and flat245_own (at most 0.3 dB, 0.14 dB worst) in signoff/pomflashdriver.toml.
    * - R13
      - Split tails give no common-mode rejection of their own, so input common-mode and supply tones reach the output common mode at about 0 dB above 100 MHz.
      - minor
@@ -90,7 +92,7 @@ Findings
      - The headroom criterion has no solution at 105 C, because moving the sources trades the pair's Vds against the tails' one for one.
      - minor
      - A lower tail V* would need wider tails and more source capacitance, which R12 forbids, so the criterion stays an open own row.
-     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-53.3 dBc and 7.0 mV worst).
+     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-52.8 dBc and 7.0 mV worst).
    * - R15
      - 100 k and 3.9 pF put the high-pass corner near the 1 MHz start of the noise band.
      - minor
@@ -115,12 +117,12 @@ Findings
      - The switch at the output shunt's null gets only the 0.65 V common mode as gate drive. Measured on a lone device with its gate at 0 V, a minimum-length PMOS gives 28.9 kOhm um at ss and -20 C and 6.8 kOhm um at ff and 105 C (4.3 times), where the plan assumed about 7 kOhm um and 1.6 times. The shunt cut the bandwidth at ff_cold from 1.63 to 1.24 GHz on the schematic and spread code 0 over 3.1 dB.
      - serious
      - The second array moved to the gates, where its switch sits at vdd with the whole supply as gate drive (0.94 kOhm for the 2.5 um switch at ss_cold), and it puts no capacitance on the outputs. The shunt attempts and the switch width are recorded in doc/failures.rst.
-     - make switch-sweep (doc/switch_sweep.rst, schematic): bandwidth at ff_cold -20 C and code 0 at ss_cold -20 C for switch widths of 1 to 6 um; bandwidth and core_bandwidth rows on the extracted core (1.61 GHz worst, ff_cold -20 C); gain_code0 at ss_cold -20 C (-0.94 dB).
+     - make switch-sweep (doc/switch_sweep.rst, schematic): bandwidth at ff_cold -20 C and code 0 at ss_cold -20 C for switch widths of 1 to 6 um; bandwidth and core_bandwidth rows on the extracted core (2.06 GHz worst, ff_cold -20 C); gain_code0 at ss_cold -20 C (-0.94 dB).
    * - R20
      - A wider range raises the code-0 source swing as Rs0 (1 + s), so the tails' trough at ss_hot falls further under V* and cm_error grows.
      - serious
      - The attenuator takes the upper part of the range at the gates, so the degeneration array needs only Rs0 near 120 ohm against 165 ohm before, and the code-0 source swing falls (v_s/v_out = Rs0/RL').
-     - cm bench (cm_error row, codes 0 and 31, five corners, extracted core): 7.0 mV worst at ss_hot, against 11.9 mV before. doc/headroom.rst gives the trough and crest of s1 at codes 0 and 31 at every corner: at ss_hot s1 runs from 0.162 to 0.269 V at code 0, where the earlier circuit reached 0.146 V.
+     - cm bench (cm_error row, codes 0 and 31, five corners, extracted core): 7.0 mV worst at ss_hot, against 11.9 mV before. doc/headroom.rst gives the trough and crest of s1 at codes 0 and 31 at every corner: at ss_hot s1 runs from 0.161 to 0.270 V at code 0, where the earlier circuit reached 0.146 V.
    * - R21
      - A wake time measured with a held input cannot be measured through the 2.4 us input coupling.
      - serious
@@ -140,7 +142,42 @@ Findings
      - HD3 at code 0 read -42.7 dBc at ss_hot on the earlier core, because the sources swung +-70 mV at code 0 against +-24 mV at code 31 and reached under the tails' V* at the trough.
      - serious (own)
      - The smaller Rs0 of the two-array law (R20) cuts the code-0 source swing to about +-53 mV at ss_hot and +-51 mV at ff_cold (doc/headroom.rst, schematic).
-     - hd3 bench runs codes 31 and 0 and prints hd3_code0_dbc, judged by the own row hd3_code0 (at most -50 dBc) at five corners on the extracted core: -50.3 dBc worst at ff_cold, -54.5 dBc at ss_hot.
+     - hd3 bench runs codes 31 and 0 and prints hd3_code0_dbc, judged by the own row hd3_code0 (at most -50 dBc) at five corners on the extracted core: -50.6 dBc worst at ff_cold, -54.9 dBc at ss_hot.
+   * - R25
+     - An off attenuator switch at Vgs = 0 conducts its subthreshold current over kT/q, 170 nS per 2.5 um unit at ff and 105 C, so the off units loaded the gates below 1 MHz. Code 31 lay 0.38 dB under its 10 MHz gain at 1 MHz and the high-pass corner read 230 kHz at ff_hot and 105 C.
+     - serious
+     - The switches return to vr, 0.17 to 0.22 V under vdd (an rppd from vdd, a 10 uA sink off the tail line and 1 pF to vdd, shared by the gp and gn arrays), so that a high bit holds each switch at a positive Vgs. The off conductance at ff_hot falls to 17 nS. A longer channel at the same W/L did not help (doc/failures.rst).
+     - ac bench, own rows lowfreq_own (every code's 1 MHz gain within 0.1 dB of its 10 MHz gain, 0.035 dB worst at ff_hot and 105 C) and highpass_own (the highest high-pass corner of the 32 codes at most 100 kHz, 90.9 kHz at ff_hot and 105 C, code 31), five corners and three temperatures, extracted core.
+   * - R26
+     - The mid codes had the least bandwidth, 1.39 GHz at code 19 at ff_cold and -20 C against 1.61 GHz at code 31, because the 50 ohm source sees up to about 2 pF behind the coupling there and the equal-RC degeneration units gave the most lead to code 0, which needed it least.
+     - serious
+     - Measured first at ff_cold and -20 C: the input network's corner (1.35, 2.13 and 4.23 GHz at codes 0, 19 and 31), the source network's gm Zs and corner, and the output pole. The switched degeneration units now carry MIMs of 4 x 13.8 um and the fixed ones 2.7 x 2.4 um, so the source zero falls as the code rises (three recorded attempts and a fourth for a crossed corner, doc/failures.rst).
+     - ac bench prints bw_min_ghz and bw_min_code from its sweep of every code, judged by the own row bandwidth_codes_own (at least 1.5 GHz): 1.74 GHz worst at ff_hot and -20 C, code 15, on the extracted core; the code-31 bandwidth row reads 2.06 GHz worst. doc/plots/bandwidth_code.png (make plots) draws every code at tt, ff_cold and ss_cold.
+   * - R27
+     - The low codes settled far slower than code 31. At ss_cold code 0 overshot a full-scale step by 4.3 % and still carried about 2 % of it 0.75 ns after the edge (847 ps to settle within 7.8 mV, against 515 ps at code 31).
+     - serious
+     - The overshoot came from the lead of the source zero at code 0, lowest of all codes (0.97 GHz at ss_cold), against an input network that approaches its level from below without overshoot. The smaller fixed-unit MIMs of R26 take lead from code 0 alone. make crossed then found code 0 at 770 ps with wcs rppd and bcs MIMs at ss and 105 C, and the fixed-unit MIMs were cut to 2.7 x 2.4 um (703 ps there).
+     - step bench (new): full-scale output steps from the 50 ohm source with 30 ps edges at codes 0, 16 and 31, settling time to 7.8 mV and overshoot of each; own row settle_own at most 750 ps at five corners, 635 ps worst at ss_cold, code 31; the step bench at the crossed corners (make crossed). The datasheet lists every code and corner.
+   * - R28
+     - After power-up the off units' switch nodes sit away from their on level, so the first lower code kicks both gates by 0.1 to 0.2 V of common mode.
+     - serious
+     - Not built yet: every switch on while pd is high, with the power-down mode.
+     - None yet (signoff/pending, R28).
+   * - R29
+     - The gate resistor is 463 kOhm at 27 C on the typical model (290 to 644 kOhm over the corners), and the startup bench's 12.2 us record left the gates 54 mV from vgcm at ss_cold while its comment said they had settled.
+     - serious
+     - The startup bench takes the gate time constant at code 0 from the gate's high-pass corner at each corner, and runs five of them after the ramp (2.6 us at ff_hot to 7.1 us at ss_cold, so 13 to 36 us). Its step may grow once the driver sits at its operating point, so the record costs less CPU time than before.
+     - startup bench prints gate_tau_us, record_us and gate_mv; own row startup_gate_own (at most 5 mV) at five corners, 0.79 mV worst at ff_hot.
+   * - R30
+     - Clamping the gates in power-down would store the input on the coupling MIMs and release it as an offset.
+     - blocker (wake target)
+     - Not built yet: the gates stay on their resistors in power-down and a keeper holds vgcm.
+     - None yet (signoff/pending, R30).
+   * - R31
+     - A tenth-scale keeper does not sit at vgcm, and the unfed replica loads it.
+     - minor
+     - Not built yet.
+     - None yet (signoff/pending, R31).
 
 Input coupling
 --------------
@@ -169,7 +206,7 @@ corner (0.215 to 0.293 V over the five corners).
 Plan B gives back 0.14 to 0.17 V of pair headroom at ff_hot but does not meet the criterion
 everywhere. The remaining misses are listed in doc/headroom.rst and in signoff/pending
 (headroom-criterion). The pair misses by 52 mV at ff_hot and the tails by 10 mV at the ss_hot
-code-0 trough. HD3 at code 31 stays between -57.0 and -53.3 dBc over the five corners on the
+code-0 trough. HD3 at code 31 stays between -56.5 and -52.8 dBc over the five corners on the
 extracted core, so the miss costs no binding row.
 
 Changes to the plan
@@ -180,7 +217,9 @@ These came out of the first simulations and were reviewed with the first circuit
 - The inputs are AC-coupled (Plan B), as above, through pfd_couple, which stays a schematic leaf
   beside the drawn core. The high-pass corner is 35 to 94 kHz (390 k of rhigh with 6.2 pF).
 - Each degeneration unit carries its own MIM across each rppd half in place of one capacitor
-  between the sources, so the zero stays put as the code changes.
+  between the sources. The units first had equal MIMs, so that the zero stayed put as the code
+  changed. Since R26 the switched units carry larger MIMs than the fixed ones, so that the zero
+  falls as the code rises.
 - The g4 group had seventeen units, one over binary, for range within the step limit, until the
   two-array law made the weights binary again (16 fixed units, 1 to 16 switched).
 - The coupling capacitors grew to 6.2 pF and Cc to 4.7 pF for the extracted gate load and the

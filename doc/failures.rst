@@ -317,3 +317,84 @@ at code 8 and none from code 16 up. The extracted core adds about 0.7 pF to each
 Fix: 2.5 um again, measured on the same extraction with only the switch widths changed. The rise
 at ss_cold and 105 C fell to 0.53 dB and the 245 MHz departure to 0.25 dB, while the bandwidth at
 ff_cold and -20 C went from 1.623 to 1.619 GHz. 2 um gave 0.76 and 0.28 dB.
+
+Every code against code 31
+--------------------------
+
+The landed core held every row at code 31, but review decks of every code found the mid codes
+short of bandwidth, code 0 slow to settle and code 31 drooping below 1 MHz when hot. We measured
+each cause first, on the extracted core with schematic leaves (plain ngspice decks at the locked
+corners, and the step stimulus of benches/step.sp).
+
+- Low-frequency droop. An off attenuator switch (2.5 um PMOS, gate, source and bulk at vdd) conducts
+  1.0 nS at tt, 0.003 nS at ss_cold, 3.6 nS at ss_hot, 1.0 nS at ff_cold and 170 nS at ff_hot
+  (operating point with 1 mV across it). A longer channel at the same W/L changed nothing: 120 to
+  140 nS at ff_hot for L of 0.2 to 1 um. At ff_hot and 105 C the 31 off units of code 31 load each
+  gate below about 200 kHz, so code 31 lay 0.38 dB under its 10 MHz gain at 1 MHz and the
+  high-pass corner read 230 kHz.
+- Mid-code bandwidth. At ff_cold and -20 C the -3 dB corner of the input network alone (50 ohm,
+  coupling MIM, gate and attenuator) is 1.35 GHz at code 0, 2.13 GHz at code 19 and 4.23 GHz at
+  code 31, while the core (output over gate) reads +1.55, -1.19 and -2.00 dB at 1.5 GHz. A fit of
+  the source network gives gm Zs of 1.83, 1.22 and 0.94 with its corner at 1.15, 1.8 and 2.3 GHz
+  for codes 0, 16 and 31, and the output pole near 3.7 GHz. The equal-RC degeneration units put
+  their zero at one frequency for every code, but the lead that it gives grows with gm Zs, which
+  is largest at code 0. Code 0 was over-compensated (1.98 GHz) and codes 11 to 26 short of it
+  (1.39 GHz at code 19).
+- Code-0 settling. At ss_cold the code-0 output overshot a full-scale step by 4.3 % and decayed
+  with about 350 ps, while the gate approached its level from below with about 200 ps and no
+  overshoot. It settled within 7.8 mV in 847 ps (835 ps at ff_cold), against 515 ps at code 31.
+  The source zero of code 0 is the lowest of all codes (0.97 GHz at ss_cold against 1.78 GHz at
+  code 31), because the tails' drain capacitance faces the largest Rs there.
+
+The attempts were run on copies of the extracted netlist with only the changed device
+parameters edited, at ff_cold, at ff_hot and tt at -20 C, at ss_cold and 105 C, and with the step
+stimulus at ss_cold and ff_cold.
+
+1. Switch sources at vr, a node 0.17 to 0.22 V under vdd over the corners (an rppd of 0.5 by
+   29 um from vdd and a 10 uA sink off the tail line), so that a high bit holds the switch at a
+   positive Vgs. With the source at the vr of each corner, the off conductance (operating point,
+   1 mV across) is 0.18 nS at tt, 0.03 nS at ss_cold, 11 nS at ss_hot, 0.5 nS at ff_cold and
+   17 nS at ff_hot, ten times less at ff_hot but three times more at ss_hot. At ff_hot it read
+   17 nS with 0.15 V as well, so a floor that the gate voltage no longer moves remains. Every code
+   then stayed within 0.035 dB of its 10 MHz gain at 1 MHz and the high-pass corner was 91 kHz
+   at worst. The weaker on-drive also let the units fade earlier, which lifted
+   the least bandwidth to 1.48 GHz at ff_cold, but code 0 then peaked 1.09 dB and departed 0.32 dB
+   at 245 MHz at ss_cold and 105 C, and still settled in 779 ps at ss_cold and 807 ps at ff_cold.
+   With 1.5 times the switch width the peaking fell back to 0.54 dB, but the least bandwidth
+   returned to 1.47 GHz and code 0 settled in 835 ps. The drive and the fade cannot set both ends.
+2. vr kept, and the switched degeneration units' MIMs grown to 1.4 times the fixed ones', so that
+   the zero falls as the code rises. The least bandwidth rose to 1.60 GHz (ff_hot, -20 C) and code
+   16 settled in 301 ps, but code 0, which has no switched unit on, kept 779 ps and 1.08 dB.
+3. The fixed units' MIMs halved as well, which takes lead from code 0 alone. Code 0 settled in
+   595 ps at ss_cold and peaked 0.56 dB, but the least bandwidth fell to 1.47 GHz at code 15,
+   where the fixed units are 16 of the 31 that conduct.
+
+Fix: fixed-unit MIMs of 4 x 3.2 um and switched-unit MIMs of 4 x 10.6 um, with the switches at vr.
+Code 0 keeps less lead than before and every switched unit more, so the source zero runs from
+high at code 0 to low at code 31. On the drawn core every own row then held at the five corners
+(whole sign-off run): the least bandwidth of any code was 1.66 GHz (ff_hot, -20 C, code 15), code
+31 rose to 1.93 GHz, code 0 settled in 684 ps at worst (ff_cold), and HD3 stayed under -53.0 dBc
+at code 31 and -50.4 dBc at code 0.
+
+Code-0 overshoot at a crossed corner
+------------------------------------
+
+``make crossed`` on that core found code 0 settling in 770 ps at ss with 1.14 V and 105 C, wcs rppd
+and bcs MIMs (ss_hot_wcs), with 8.7 % overshoot. A probe of the same crossing showed the gate
+settling in 493 ps without overshoot. Against 10 MHz, the input network fell only 0.38 dB at
+0.5 GHz there, against 0.59 dB at ss_hot, because the bcs MIMs shrink the load on the 50 ohm
+source. The core's lead was 0.99 dB against 0.91 dB. Only the fixed units conduct at code 0, so
+their MIMs alone set its lead.
+
+We swept the fixed-unit MIM on the edited netlist, with the switched MIMs 1.1 to 1.45 times
+10.6 um long. At the crossing, code 0 settled in 735 ps with 4 x 2.4 um, 693 ps with 4 x 1.6 um and
+675 ps with 4 x 1.28 um. With 4 x 1.6 um and 4 x 13.8 um switched MIMs, the least bandwidth was
+1.73 GHz (ff_hot, -20 C), and code 0 settled in 495 ps at ss_cold and 337 ps at ff_cold. The drawn
+4 x 1.6 um and 4 x 2.0 um MIMs failed DRC (TM1.a), because the top-plate tab needs 1.64 um of
+TopMetal1 across.
+
+Fix: fixed-unit MIMs of 2.7 x 2.4 um, about the area of 4 x 1.6 um, and switched-unit MIMs of
+4 x 13.8 um. The crossing's code 0 settled in 703 ps on the drawn core (signoff sim of the step
+bench). In the whole sign-off run that followed, every own row held at the five corners: the
+least bandwidth of any code was 1.74 GHz (ff_hot, -20 C, code 15), code 31 reached 2.06 GHz, and
+the slowest step settled in 635 ps (ss_cold, code 31, which now carries the most lead).

@@ -11,13 +11,17 @@ degeneration array between the two sources raises Gm = gm/(1 + gm·Rs) with the 
 relative steps shrink as the code rises. An input attenuator hangs one 123 fF MIM on each gate for
 every unit of a low bit, so the coupling divider loses (31 − k) units and its relative steps grow
 with the code. Together they give steps of 0.21 to 0.39 dB over a range of 8.5 to 8.9 dB. The
-attenuator's PMOS switches sit at vdd, where a low bit gives them the whole supply as gate drive.
+attenuator's PMOS switches return to vr, a node 0.17 to 0.22 V under vdd. A low bit gives them
+nearly the whole supply as gate drive, and a high bit holds them at a positive Vgs, so that an off
+unit stays off down to the high-pass corner at the hot corners.
 
 The inputs are AC-coupled. A DC-coupled gate at the 0.9 V input common mode leaves the pair no drain
 headroom at ff_hot (doc/design_review.rst), so the gates are biased from a replica that holds the
 pair's sources near 0.25 V at every corner. Each degeneration unit is two rppd halves with its
-switch between them, at the differential null, and a MIM across each half, so that every unit has
-the same RC and the peaking zero stays put as the code changes.
+switch between them, at the differential null, and a MIM across each half. The switched units
+carry larger MIMs than the fixed ones (4 x 13.8 against 2.7 x 2.4 um), so the source zero falls as
+the code rises. The mid codes need that lead against the pole of the 50 ohm source on their
+attenuator load, while code 0, where the tails' capacitance already lowers the zero, needs less.
 
 ```
             vdd ──┬────────────┬────────────┬────────────┐
@@ -32,7 +36,8 @@ the same RC and the peaking zero stays put as the code changes.
 
    inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn      (vgcm from the replica bias)
                     vgcm
-   gp ─┤├─ a ─ PMOS to vdd (on while its bit is low), 2^k units for bit k, the same on gn
+   gp ─┤├─ a ─ PMOS to vr (on while its bit is low), 2^k units for bit k, the same on gn
+   vr: rppd from vdd, 10 uA to vss from the tail line, 1 pF to vdd
    outp ─Rcm─┬─Rcm─ outn      cms ─► error amplifier ◄─ vcmref ─► vcmfb (Cc to vdd)
              cms
 ```
@@ -53,54 +58,59 @@ SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 v
 ## Results
 
 Figures from the whole sign-off run of this circuit, `make signoff` (signoff 1.6c, `signoff run` of
-signoff/pomflashdriver.toml and of signoff/pfd_core.toml), which took 18 min 48 s on 8 cores. Every
-bench simulates the extracted core (pfd_core, drawn) with the three schematic leaves around it
-(pfd_couple, pfd_cmsense, pfd_bias, which have no layout), so signoff labels these figures "on the
-schematic". model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is
-the analog configuration's row on the extracted core. Every row of the specification is met at
-every corner and temperature, and the three planted circuit faults and the layout fault are
-caught. `.ci/run` on a fresh clone (commit ab61545) then ended SIGNOFF PASS for both
-configurations with the same figures, in 1,285 s on 8 cores, 1,247 s of it in the two sign-off
-runs. doc/results.rst has every row at every corner.
+signoff/pomflashdriver.toml and of signoff/pfd_core.toml), which took 24 min 38 s on 8 cores while
+`make plots` ran beside it. Every bench simulates the extracted core (pfd_core, drawn) with the
+three schematic leaves around it (pfd_couple, pfd_cmsense, pfd_bias, which have no layout), so
+signoff labels these figures "on the schematic". model_hd3 compares the Verilog-A model with that
+same netlist, and core_bandwidth is the analog configuration's row on the extracted core. Every
+row of the specification is met at every corner and temperature, and the three planted circuit
+faults and the layout fault are caught. Both configurations ended SIGNOFF PASS.
+doc/results.rst has every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 7.08 dB | tt | met |
-| function | ≥ 6 dB | 6.29 dB | ff_hot | met |
-| hd3 | ≤ −40 dBc | −53.3 dBc | ff_cold | met (also the −46 dBc stretch) |
-| bandwidth (code 31) | ≥ 1.5 GHz | 1.61 GHz | ff_cold, −20 C | met |
-| core_bandwidth (analog configuration) | ≥ 1.5 GHz | 1.61 GHz | ff_cold, −20 C | met |
+| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 7.21 dB | tt | met |
+| function | ≥ 6 dB | 6.38 dB | ff_hot | met |
+| hd3 | ≤ −40 dBc | −52.8 dBc | ff_cold | met (also the −46 dBc stretch) |
+| bandwidth (code 31) | ≥ 1.5 GHz | 2.06 GHz | ff_cold, −20 C | met |
+| core_bandwidth (analog configuration) | ≥ 1.5 GHz | 2.06 GHz | ff_cold, −20 C | met |
 | gain_code0 | ≤ 0 dB | −0.94 dB | ss_cold, −20 C | met |
 | gain_code31 | ≥ 6 dB | 6.42 dB | ff_hot, 105 C | met |
 | gain_step_min | ≥ 0.01 dB | 0.207 dB | ff_hot, 105 C | met |
 | gain_step_max | ≤ 0.5 dB | 0.390 dB | ss_hot, −20 C | met |
-| noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.280 mV | ss_cold | met |
-| cm_error | ≤ 20 mV | 7.02 mV | ss_hot | met |
+| noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.279 mV | ss_cold | met |
+| cm_error | ≤ 20 mV | 7.01 mV | ss_hot | met |
 | cm_phase_margin | ≥ 55 deg | 64.6 deg | ff_cold | met |
-| startup | ≤ 20 mV | 4.20 mV | ss_cold | met |
-| power | ≤ 13 mW | 7.35 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.69 mV | tt | met |
-| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.214 dB | tt | met |
-| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.383 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.84 mV | tt | missed (stretch) |
-| model_hd3 | ≤ 3 dB | 1.05 dB | ss_cold | met |
+| startup | ≤ 20 mV | 4.78 mV | ss_cold | met |
+| power | ≤ 13 mW | 7.36 mW | tt | met |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 7.30 mV | tt | met |
+| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.213 dB | tt | met |
+| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.384 dB | tt | met |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.74 mV | tt | missed (stretch) |
+| model_hd3 | ≤ 3 dB | 0.68 dB | ss_cold | met |
 
-The configuration also judges our own targets, which are tighter than the specification so that
-the crossed corners and the layout have room. They are not locked. The thinnest margins are the
-bandwidth and HD3 at code 0, both at ff_cold.
+The configuration also judges our own targets. Some are tighter than the specification so that
+the crossed corners and the layout have room, and some hold every code to what the specification
+asks of code 31. They are not locked. The thinnest margins are HD3 at code 0 at ff_cold and the
+high-pass corner at ff_hot and 105 C.
 
 | Own row | Target | Worst | Where |
 |---|---|---|---|
-| hd3_code0 (HD3 at code 0) | ≤ −50 dBc | −50.3 dBc | ff_cold |
-| hd3_own | ≤ −50 dBc | −53.3 dBc | ff_cold |
+| hd3_code0 (HD3 at code 0) | ≤ −50 dBc | −50.6 dBc | ff_cold |
+| hd3_own | ≤ −50 dBc | −52.8 dBc | ff_cold |
 | gain_code0_own | ≤ −0.3 dB | −0.94 dB | ss_cold, −20 C |
 | gain_code31_own | ≥ 6.3 dB | 6.42 dB | ff_hot, 105 C |
 | gain_step_min_own, also over 20 samples | ≥ 0.05 dB | 0.207 dB | ff_hot, 105 C |
 | gain_step_max_own, also over 20 samples | ≤ 0.45 dB | 0.390 dB | ss_hot, −20 C |
-| bandwidth_own and core_bandwidth_own | ≥ 1.6 GHz | 1.61 GHz | ff_cold, −20 C |
-| peak_own (rise of any code above its 10 MHz gain) | ≤ 1 dB | 0.54 dB | ss_cold, 105 C |
-| flat245_own (any code at 245 MHz against 10 MHz) | ≤ 0.3 dB | 0.25 dB | ss_cold, 105 C |
-| cm_error_own | ≤ 15 mV | 7.02 mV | ss_hot |
+| bandwidth_own and core_bandwidth_own | ≥ 1.6 GHz | 2.06 GHz | ff_cold, −20 C |
+| bandwidth_codes_own (least of the 32 codes) | ≥ 1.5 GHz | 1.74 GHz | ff_hot, −20 C, code 15 |
+| peak_own (rise of any code above its 10 MHz gain) | ≤ 1 dB | 0.44 dB | ss_cold, 105 C |
+| flat245_own (any code at 245 MHz against 10 MHz) | ≤ 0.3 dB | 0.14 dB | ss_cold, 105 C |
+| lowfreq_own (any code at 1 MHz against 10 MHz) | ≤ 0.1 dB | 0.035 dB | ff_hot, 105 C |
+| highpass_own (highest high-pass corner of the 32 codes) | ≤ 100 kHz | 90.9 kHz | ff_hot, 105 C, code 31 |
+| settle_own (full-scale step to 7.8 mV, codes 0, 16 and 31) | ≤ 750 ps | 635 ps | ss_cold, code 31 |
+| startup_gate_own (gate against vgcm after five gate time constants) | ≤ 5 mV | 0.79 mV | ff_hot |
+| cm_error_own | ≤ 15 mV | 7.01 mV | ss_hot |
 
 The gain spans 8.5 to 8.9 dB from code 0 to code 31 at each corner and temperature on the
 extracted core, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off run), and 8.8 to
@@ -108,18 +118,22 @@ extracted core, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off 
 LVS, a bias-diode fault caught by the hd3 row, a sense-resistor fault caught by the function row
 and an attenuator bit slip caught by the gain_step_min row.
 
-Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise and startup benches once at
-13 crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that the
-locked corners leave out (benches/crossed_corners.toml), on the extracted core and without
-mismatch. Its table is doc/crossed_corners.rst. Every row of the specification holds at every
-crossing. gain_code0 is −0.69 dB worst (ss with 1.26 V and −20 C), and the thinnest margins are
-function, 6.12 dB, and gain_code31, 6.25 dB, at ff with 1.14 V and 105 C. Three own targets miss
-there, listed in signoff/pending with their measured cause: HD3 at code 0 (−45.9 dBc) and at
-code 31 (−48.3 dBc) with wcs passives, where the pair's drain headroom is least, and the code-31
-margin of 6.3 dB.
+Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise, startup and step benches
+once at 13 crossings of supply, temperature and the kit's MOS, resistor and capacitor corners that
+the locked corners leave out (benches/crossed_corners.toml), on the extracted core and without
+mismatch. It took 21 min 53 s on 8 cores. Its table is doc/crossed_corners.rst. Every row of the
+specification holds at every crossing, and so do the own rows on every code: the least bandwidth
+of any code is 1.68 GHz (ff, 1.26 V, −20 C, bcs rppd and wcs MIMs) and the slowest step settles in 703 ps
+(ss, 1.14 V, 105 C, wcs rppd and bcs MIMs). gain_code0 is −0.69 dB worst (ss with 1.26 V and
+−20 C), and the thinnest margins are function, 6.20 dB, and gain_code31, 6.25 dB, at ff with
+1.14 V and 105 C. Three own targets miss there, listed in signoff/pending with their measured
+cause: HD3 at code 0 (−46.2 dBc) and at code 31 (−47.9 dBc) with wcs passives, where the pair's
+drain headroom is least, and the code-31 margin of 6.3 dB (6.25 dB, and 6.27 dB at fs and 105 C).
 
 The low codes load the track-and-hold more, because the attenuator hangs 3.4 to 4.2 pF on each
-gate at code 0 (over the MIM corners) behind the 6.2 pF coupling capacitor. The datasheet gives the input capacitance.
+gate at code 0 (over the MIM corners) behind the 6.2 pF coupling capacitor. The datasheet gives
+the input capacitance, the bandwidth of every code, the settling of codes 0, 16 and 31 at every
+corner and the low-frequency response.
 
 ## Use
 
@@ -166,7 +180,9 @@ the injection row. The input attenuator is two arrays of five rows beside the pa
 the left and the gn array its mirror image, with the bits interleaved and a dummy at each end of
 every row. The gates reach the MIMs' top plates, and the switch-side wiring lies on the bottom
 plates, so that it does not load the gates. The error amplifier and the compensation capacitor
-sit above the injection row. The core is 321 by 162 um (52,179 um2). The input coupling network
+sit above the injection row. The attenuator's return vr is an rppd standing under Cc, a sink
+finger in the error amplifier's tail row and a 1 pF MIM beside Cc, and a 3 um link on Metal3 and
+Metal4 joins the two arrays' vr. The core is 321 by 179 um (57,640 um2). The input coupling network
 (pfd_couple), the sense resistors and the bias stay schematic leaves. signoff/pfd_core.toml checks
 DRC and LVS and simulates the core's one row on the extracted netlist.
 
@@ -191,7 +207,8 @@ device, 1.86 mA in each load, 1.11 mA in each injection device and 6.03 mA in vd
 | vss | Metal4 | bus in the left channel, tails to the pin | 6.03 mA | 6.5 um |
 | vss | Metal3 | tail rows, to the bus | 1.48 mA | 1.54 um |
 
-s1 and s2 in each tail row carry 0.74 mA, and the attenuator and degeneration tracks carry no DC.
+s1 and s2 in each tail row carry 0.74 mA, vr carries 10 uA, and the attenuator and degeneration
+tracks carry no DC.
 
 Magic extracts every finger and unit as its own instance, about 1,250 of them. layout/merge.py folds
 instances with the same nodes and parameters into one with m, which the kit's models multiply, so
@@ -220,8 +237,8 @@ doc/datasheet.rst is the datasheet.
 | cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
 | layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
 | model/ | the Verilog-A model and its make rule |
-| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup), their harness, the model bench and the crossed corners |
-| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction and the model's fits |
+| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step), their harness, the model bench and the crossed corners |
+| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling and the model's fits |
 | scripts/ | generators of the headroom, gain budget, gain law, switch sweep, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
