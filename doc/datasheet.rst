@@ -152,7 +152,7 @@ Other figures
      - 2.26 to 2.65 pF
      - cmt bench, as above (the coupling MIM's bottom plate is not in the schematic of pfd_couple)
    * - input capacitance at inp, 245 MHz, code 31
-     - 0.83 to 0.90 pF
+     - 0.84 to 0.90 pF
      - cmt bench, as above
    * - area of the drawn core
      - 57,640 um2 (pfd_core.area_um2), 321 by 179 um

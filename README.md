@@ -64,8 +64,10 @@ three schematic leaves around it (pfd_couple, pfd_cmsense, pfd_bias, which have 
 signoff labels these figures "on the schematic". model_hd3 compares the Verilog-A model with that
 same netlist, and core_bandwidth is the analog configuration's row on the extracted core. Every
 row of the specification is met at every corner and temperature, and the three planted circuit
-faults and the layout fault are caught. Both configurations ended SIGNOFF PASS.
-doc/results.rst has every row at every corner.
+faults and the layout fault are caught. Both configurations ended SIGNOFF PASS. `.ci/run` on a
+fresh clone (commit d7b1dc3) then ended SIGNOFF PASS for both configurations with the same
+figures, in 1,366 s on 8 cores, 1,322 s of it in the two sign-off runs. doc/results.rst has every
+row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
