@@ -20,7 +20,7 @@ xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
 * GATE TIME CONSTANT
 * The gate bias settles with the gate resistor on the coupling capacitor and every attenuator
 * unit, so code 0 has the longest time constant. It is taken at this corner from the gate's
-* high-pass corner, and the record spans that many time constants after the ramp.
+* high-pass corner, and the record spans five of them (constants) after the ramp.
 alter vcode = 0
 ac dec 20 100 1e7
 let gate = db(v(xdut.xdrv.gp) - v(xdut.xdrv.gn))
