@@ -1,4 +1,4 @@
-.subckt pfd_core gp gn outp outn cms vcmref vbn g4 g3 g2 g1 g0 vdd vss
+.subckt pfd_core gp gn outp outn cms vcmref vbn g4 g3 g2 g1 g0 vr pdb vdd vss
 
 * INPUT PAIR
 xm1 outn gp s1 vss sg13_lv_nmos w=300u l=0.13u ng=60  ; 5 um fingers
@@ -84,9 +84,25 @@ xsa4p a4p g4 vr vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=16
 xca4n gn a4n cap_cmim w=9u l=9u m=16
 xsa4n a4n g4 vr vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=16
 
+* POWER-DOWN RETURN
+* A long, narrow switch from each node to vr while pd is high, so that the off units' nodes reach
+* vr through a power-up held in power-down and the first lower code does not kick the gates. The
+* attenuator switches themselves follow the code, because switching them all on in power-down
+* changed the gate division when pd fell and left the input's value on the coupling MIMs
+* (doc/failures.rst). These conduct too little at signal frequencies to change it.
+xwa0p a0p pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1   ; 0.9 to 1.1 MOhm, 2 us on the g4 nodes
+xwa0n a0n pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa1p a1p pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa1n a1n pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa2p a2p pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa2n a2n pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa3p a3p pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa3n a3n pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa4p a4p pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+xwa4n a4n pdb vr vdd sg13_lv_pmos w=0.3u l=19.2u ng=1
+
 * ATTENUATOR RETURN
-xrvr vdd vr vss rppd w=0.5u l=29u                    ; 0.2 V at 10 uA
-xmvr vr vbn vss vss sg13_lv_nmos w=5u l=1u ng=1       ; 10 uA, the bias diode's density
+xrvr vdd vr vss rppd w=0.5u l=29u                    ; 15 k, 0.17 to 0.22 V at the bias cell's sink
 xcvr vr vdd cap_cmim w=26u l=26u                     ; 1 pF for the common mode of both arrays
 
 * LOADS
@@ -107,4 +123,7 @@ xmp2 vcmfb na vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * COMPENSATION
 xcc vcmfb vdd cap_cmim w=56u l=56u                   ; 4.7 pF, held to vdd so injection starts off
+
+* POWER-DOWN
+xmpd vcmfb pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; injection off
 .ends pfd_core

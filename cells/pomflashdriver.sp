@@ -1,10 +1,10 @@
 * pfd_open is the driver with its common-mode loop open between the sense resistors (cmsense)
 * and the error amplifier's gate (cms), for the loop-gain probe.
-.subckt pfd_open inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss cmsense cms
+.subckt pfd_open inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss cmsense cms
 xcouple inp inn gp gn vgcm vss pfd_couple
-xcore gp gn outp outn cms vcmref iref g4 g3 g2 g1 g0 vdd vss pfd_core
+xcore gp gn outp outn cms vcmref vbn g4 g3 g2 g1 g0 vr pdb vdd vss pfd_core
 xsense outp outn cmsense vss pfd_cmsense
-xbias iref vgcm vdd vss pfd_bias
+xbias iref vbn vgcm vr pd pdb vdd vss pfd_bias
 
 * WIRE LOADS
 xwoutp outp vss cparasitic c=15f                     ; core to the output pins
@@ -14,10 +14,12 @@ xwinn inn vss cparasitic c=10f
 xwgp gp vss cparasitic c=5f                          ; coupling network to the core
 xwgn gn vss cparasitic c=5f
 xwcms cms vss cparasitic c=5f
-xwiref iref vss cparasitic c=20f                      ; tail gate line across the core
+xwvbn vbn vss cparasitic c=20f                        ; tail gate line across the core
 xwvgcm vgcm vss cparasitic c=10f
+xwvr vr vss cparasitic c=10f                          ; bias cell to the core
+xwpdb pdb vss cparasitic c=10f
 .ends pfd_open
 
-.subckt pomflashdriver inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss
-xdrv inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss cms cms pfd_open
+.subckt pomflashdriver inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss
+xdrv inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss cms cms pfd_open
 .ends pomflashdriver

@@ -24,8 +24,10 @@ ATT_SW_W, ATT_SW_L = 2.5, 0.13
 # has 2^k units on each gate, spread over the rows and along each row.
 ATT_ROWS = ["434243", "341434", "4240424", "341434", "434243"]
 VR_R_W, VR_R_L = 0.5, 29
-VR_SINK_W, VR_SINK_L = 5, 1.0
 VR_C_W, VR_C_L = 26, 26
+PD_W, PD_L = 2, 0.13
+RETURN_W, RETURN_L = 0.3, 19.2
+RETURN_X, RETURN_PITCH = -20.0, 1.3  # left channel above the vss bus, first device and pitch
 
 DUMMY_FINGERS = 2
 OUTPUT = "build/layout/pfd_core.gds"
@@ -37,7 +39,7 @@ OUTPUT = "build/layout/pfd_core.gds"
 CODE_X, CODE_PITCH, CODE_W = 9.0, 0.9, 0.5
 LANE_END = 13.6
 BUS_X, BUS_W = 14.5, 6.5
-EDGE_RIGHT = 16.0
+EDGE_RIGHT = 21.5  # room for the gn array's power-down returns, the mirror of the left channel
 
 # LAYERS
 ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
@@ -477,6 +479,79 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
     return y0 + len(ATT_ROWS) * pitch_y
 
 
+# POWER-DOWN RETURNS
+# One long PMOS per bit node, standing in the channel past the array's outer end, above the vss
+# bus. The sources share row 0's vr lane, drawn out to them, and each drain climbs on Metal2 to a
+# lane of its node, also drawn out. The gates share a pdb track with a riser to the top lane, and
+# the tap above the devices keeps to Metal1 where the drains cross it.
+
+def turned(cell, layer, x, y):
+    """Shapes of a cell placed turned by 90 degrees at (x, y), as placed without the mirror."""
+    trans = db.DCplxTrans(1, 90, False, x, y)
+    return sorted((trans * b for b in shapes_of(cell, layer)), key=lambda b: (b.bottom, b.left))
+
+
+def returns(x0, y0, suffix, pdb_riser_x, pdb_top):
+    pitch_y = grid(ATT_C_L + 3.6)
+    columns = max(len(row) for row in ATT_ROWS) + 2
+    lanes = {}  # bit -> y of its node lane in every row that has it
+    for r, row in enumerate(ATT_ROWS):
+        present = sorted({int(bit) for bit in row})
+        for j, bit in enumerate(present):
+            lanes.setdefault(bit, []).append(y0 + r * pitch_y + 6.6 + 0.9 * (j + len(present)))
+    vr_y = y0 + 2.1
+    first = columns - 2 - len(ATT_ROWS[0])
+    track("vr", 3, RETURN_X - 0.6, vr_y, x0 + first * grid(ATT_C_W + 1.8) + 1.0, vr_y + 0.5)
+
+    bottom = vr_y + 2.0
+    gate_y = grid(bottom + RETURN_L / 2)
+    params = {"w": um(RETURN_W), "l": um(RETURN_L), "ng": "1"}
+    cell = ly.create_cell("pmos", "SG13_dev", params)
+    top = bottom
+    for k in range(5):
+        x = RETURN_X + k * RETURN_PITCH + RETURN_W
+        place("pmos", params, x, bottom, 90)
+        source, drain = turned(cell, METAL[1], x, bottom)
+        poly = turned(cell, POLY, x, bottom)[0]
+        top = max(top, drain.top)
+        c = source.center().x
+        for strip in (source, drain):
+            box(METAL[1], strip.left, strip.bottom - 0.1, strip.right, strip.top + 0.1)
+            vias(1, c - 0.095, strip.center().y - 0.095, c + 0.095, strip.center().y + 0.095)
+
+        # source down to the vr lane
+        box(METAL[2], c - 0.15, vr_y, c + 0.15, source.top + 0.1)
+        vias(2, c - 0.095, vr_y + 0.155, c + 0.095, vr_y + 0.345)
+
+        # gate: a poly tab right of the channel, up to the pdb track
+        tab = poly.right + 0.26
+        box(POLY, poly.right - 0.1, gate_y - 0.2, tab + 0.2, gate_y + 0.2)
+        box(CONT, tab - 0.08, gate_y - 0.08, tab + 0.08, gate_y + 0.08)
+        box(METAL[1], tab - 0.15, gate_y - 0.18, tab + 0.15, gate_y + 0.18)
+        box(METAL[2], tab - 0.15, gate_y - 0.25, tab + 0.15, gate_y + 0.25)
+        vias(1, tab - 0.095, gate_y - 0.095, tab + 0.095, gate_y + 0.095)
+        vias(2, tab - 0.095, gate_y - 0.095, tab + 0.095, gate_y + 0.095)
+
+        # drain to the nearest lane of its node, which is drawn out to it
+        lane = min(lanes[k], key=lambda y: abs(y - drain.center().y))
+        box(METAL[2], c - 0.15, min(lane - 0.25, drain.bottom - 0.1), c + 0.15, max(lane + 0.25, drain.top + 0.1))
+        vias(2, c - 0.095, lane - 0.095, c + 0.095, lane + 0.095)
+        track(f"a{k}{suffix}", 3, c - 0.25, lane - 0.25, -1.45 - 0.9 * k + 0.25, lane + 0.25)
+
+    # one pdb track over the gate tabs, and a riser from it to the top lane
+    track("pdb", 3, RETURN_X - 0.6, gate_y - 0.25, pdb_riser_x + 0.25, gate_y + 0.25)
+    riser("pdb", pdb_riser_x, gate_y - 0.25, pdb_top + 0.25, 0.5)
+
+    # n-well with a tap at each end, on Metal1 under the drains and sources and up to vdd past them
+    right = RETURN_X + 4 * RETURN_PITCH + 1.2
+    ends = (vr_y + 0.65, top + 0.8)
+    for y in ends:
+        strip = place("ntap1", {"w": um(grid(right - RETURN_X + 0.3)), "l": "0.6u"}, RETURN_X - 0.3, y)
+        metal = shapes_of(strip, METAL[1], RETURN_X - 0.3, y)[0]
+        stack(right - 0.6, metal.bottom - 0.05, right - 0.1, metal.top + 0.05, 1, 3)
+        track("vdd", 3, right - 0.6, metal.bottom - 0.05, -5.5, metal.top + 0.05)
+    box(NWELL, RETURN_X - 0.6, ends[0] - 0.3, right + 0.3, ends[1] + 0.9)
+
 # FLOORPLAN
 # Risers on Metal4 join the Metal3 tracks of one net wherever they cross them. The outer
 # channels carry s1, s2, vdd, vbn and the code lines past the degeneration row and the tails,
@@ -494,7 +569,6 @@ def build():
                            (EA_FINGERS, EA_UNITS), (MIRROR_FINGERS, MIRROR_UNITS)):
         assert fingers % units == 0, "fingers must split evenly into units"
     assert TAIL_UNITS * 2 % TAIL_ROWS == 0
-    assert (VR_SINK_W, VR_SINK_L) == (EA_TAIL_W / EA_TAIL_FINGERS, EA_TAIL_L), "the vr sink is one EA tail finger"
     for k in range(5):
         assert sum(row.count(str(k)) for row in ATT_ROWS) == 2 ** k, "bit k needs 2^k attenuator units"
 
@@ -570,6 +644,10 @@ def build():
     for gate_y, mirror_at, suffix in ((y_pair - 0.95, None, "p"), (y_pair - 1.85, middle, "n")):
         att_top = attenuator(gate_y, x_att, y_att, gp_stack, -LANE_END, -6.6, nodes_x, suffix)
     mirror_at = None
+    pdb_top = att_top + 1.0
+    for mirror_at, suffix in ((None, "p"), (middle, "n")):
+        returns(x_att, y_att, suffix, -LANE_END - 0.5, pdb_top)
+    mirror_at = None
     centre = (grid(left - 7.3), grid(right + 7.3))  # between the arrays
     vr_x = left - 9.5  # vr riser in the inner dummy column, clear of its vdd stack
 
@@ -598,9 +676,8 @@ def build():
     # error amplifier and its mirror, right of the compensation cap
     ea_left = middle + 19.5
     y_ea_tail = inj["top"] + 4.0
-    # the vr sink is one more finger beside the tail, its track out to both vr risers
-    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (1, "vss", "vr", "vbn"),
-             (DUMMY_FINGERS, None, None, None)]
+    # the vr track over the tail runs out to both vr risers
+    units = [(DUMMY_FINGERS, None, None, None), (EA_TAIL_FINGERS, "vss", "ea", "vbn"), (DUMMY_FINGERS, None, None, None)]
     mos_row("nmos", EA_TAIL_L, EA_TAIL_W / EA_TAIL_FINGERS, units, ea_left, y_ea_tail, ["ea", "vss", "vr"], ["vbn"],
             "vss", centre, {"vr": (vr_x - 1.0, 2 * middle - vr_x + 1.0)})
     y_ea = y_ea_tail + EA_TAIL_W / EA_TAIL_FINGERS + 4.0
@@ -614,6 +691,39 @@ def build():
     units = interdigitated(MIRROR_UNITS, MIRROR_FINGERS // MIRROR_UNITS, ("vdd", "na", "na"), ("vdd", "vcmfb", "na"))
     finger = MIRROR_W / MIRROR_FINGERS
     mos_row("pmos", MIRROR_L, finger, units, ea_left, y_mirror, ["na", "vcmfb", "vdd"], ["na"], "vdd", (middle - 10, middle + 42))
+
+    # power-down switch beyond the mirror's left dummy, top aligned with the row: its source
+    # strip lies on the vdd track, its drain is taken down to vcmfb and its gate up to pdb
+    x = ea_left - 0.6 - row_width("pmos", PD_L, PD_W, [(1,)])
+    y = y_mirror + finger - PD_W
+    switch = place("pmos", {"w": um(PD_W), "l": um(PD_L), "ng": "1"}, x, y)
+    box(PSD, x - 0.18, y - 0.3, ea_left, y + PD_W + 0.3)  # bridges the 0.24 um gap to the row's pSD (pSD.b)
+    source, drain = shapes_of(switch, METAL[1], x, y)
+    g = shapes_of(switch, POLY, x, y)[0].center().x
+    rail = finger / 3
+    for strip, k in ((source, 2), (drain, 1)):
+        c, y1, y2 = strip.center().x, y_mirror + k * rail + 0.15, y_mirror + (k + 1) * rail - 0.15
+        box(METAL[1], c - 0.105, y1, c + 0.105, max(y2, strip.center().y))
+        box(METAL[2], c - 0.105, y1, c + 0.105, y2)
+        vias(1, c - 0.095, y1 + 0.05, c + 0.095, y2 - 0.05)
+        vias(2, c - 0.095, y1 + 0.05, c + 0.095, y2 - 0.05)
+    gate_y, pdb_y = y + PD_W, y + PD_W + 1.0
+    box(POLY, g - 0.065, gate_y, g + 0.065, gate_y + 0.61)
+    box(POLY, g - 0.18, gate_y + 0.25, g + 0.18, gate_y + 0.61)
+    box(CONT, g - 0.08, gate_y + 0.35, g + 0.08, gate_y + 0.51)
+    box(METAL[1], g - 0.13, gate_y + 0.25, g + 0.13, gate_y + 0.61)
+    box(METAL[2], g - 0.15, gate_y + 0.25, g + 0.15, pdb_y + 0.25)
+    vias(1, g - 0.095, gate_y + 0.335, g + 0.095, gate_y + 0.525)
+    vias(2, g - 0.095, pdb_y - 0.095, g + 0.095, pdb_y + 0.095)
+    track("pdb", 3, x - 1.5, pdb_y - 0.25, g + 0.25, pdb_y + 0.25)
+    pin("pdb", 3, x - 1.5, pdb_y - 0.25, x - 0.5, pdb_y + 0.25)
+
+    # pdb on to the power-down returns: Metal2 past the vr link to a lane over the arrays' top rows
+    box(METAL[2], x - 1.3, pdb_y - 0.25, x - 0.8, pdb_top + 0.25)
+    vias(2, x - 1.25, pdb_y - 0.2, x - 0.85, pdb_y + 0.2)
+    vias(2, x - 1.25, pdb_top - 0.2, x - 0.85, pdb_top + 0.2)
+    track("pdb", 3, -LANE_END - 0.75, pdb_top - 0.25, array_w + LANE_END + 0.75, pdb_top + 0.25)
+
     riser("ea", middle + 10.5, y_ea_tail, y_ea + EA_W / EA_FINGERS)
     riser("na", middle + 12.5, y_ea, y_mirror + finger)
     for x in (left - 3.3, right + 3.3):
@@ -648,6 +758,7 @@ def build():
     for x in (vr_x, 2 * middle - vr_x):
         riser("vr", x, y_att + 2.1, link[1], 2.0)
     stack(vr_x - 1.0, link[0], 2 * middle - vr_x + 1.0, link[1], 3, 4)
+    pin("vr", 3, vr_x - 1.0, link[0], vr_x + 1.0, link[1])
 
     # decoupling cap right of Cc, its bottom plate on the vdd bus and its top plate down to the link
     x_cv, y_cv = x_cc + CC_W + 1.8, top_y - VR_C_L - 0.6
@@ -674,6 +785,7 @@ def build():
         riser("vbn", edge + side * 7.5, tail_bottom, tail_top)
         for k in range(5):
             riser(f"g{k}", edge + side * (CODE_X + CODE_PITCH * k), array_h / 2 - 3, att_top, CODE_W)
+
     # the tails' 6 mA reach the pin on the bus below them
     riser("vss", -BUS_X - BUS_W / 2, array_h / 2 - 3, tail_top, BUS_W)
     riser("vss", array_w + EDGE_RIGHT - 1.0, array_h / 2 - 3, tail_top, 1.0)
