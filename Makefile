@@ -1,5 +1,5 @@
 CONFIG := signoff/pomflashdriver.toml
-BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step model
+BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step pd powerup model
 CELLS := $(wildcard cells/*.sp)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
@@ -56,6 +56,13 @@ gain-law: doc/gain_law.rst
 doc/gain_law.rst: scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
 	$(PYTHON) scripts/gainlaw.py -j 3 -o $@
 
+# POWER-DOWN BRANCHES
+.PHONY: pd-branches
+pd-branches: doc/pd_branches.rst
+
+doc/pd_branches.rst: scripts/pd_branches.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+	$(PYTHON) scripts/pd_branches.py -o $@
+
 # ATTENUATOR SWITCH SWEEP
 # Outside CI. The attenuator's PMOS width is set in a temporary copy of the core, and the
 # cell itself is never changed.
@@ -81,7 +88,7 @@ results:
 # MOS, resistor and capacitor corners that the locked corners leave out, one ngspice thread a run.
 CROSSED_CONFIG := benches/crossed_corners.toml
 CROSSED = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSED_CONFIG))
-CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup step
+CROSSED_BENCHES := hd3 ac cm cm_op cmloop noise startup step pd powerup
 JOBS ?= $(shell nproc)
 
 crossed: all

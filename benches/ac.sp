@@ -3,7 +3,7 @@ ac: differential gain, bandwidth, response shape and low-frequency response of e
 .include harness.inc
 vsigp sigp 0 dc 0.9 ac 0.5
 vsign sign 0 dc 0.9 ac 0.5 180
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 .include ../cells/pfd_couple.sp
 .include ../cells/pfd_cmsense.sp
 .include ../cells/pfd_bias.sp

@@ -3,7 +3,7 @@ cm_op: quiescent output common mode at codes 0 and 31
 .include harness.inc
 vsigp sigp 0 0.9
 vsign sign 0 0.9
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 .include ../cells/pfd_couple.sp
 .include ../cells/pfd_cmsense.sp
 .include ../cells/pfd_bias.sp

@@ -3,7 +3,7 @@ cmloop: common-mode loop gain by Tian's probe at cms, codes 0 and 31
 .include harness.inc
 vsigp sigp 0 0.9
 vsign sign 0 0.9
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 cmsense cms pfd_open
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 cmsense cms pfd_open
 vprobe cmsense cms dc 0 ac 1
 iprobe 0 cms dc 0 ac 0
 .include ../cells/pfd_couple.sp

@@ -19,6 +19,12 @@ rg2 g2_src g2 1k
 rg1 g1_src g1 1k
 rg0 g0_src g0 1k
 
+* POWER-DOWN
+* Held low unless a bench moves vpdset, which scales the supply like the code bits.
+vpdset pdset 0 dc 0 pwl(0 0)
+bpd pd_src 0 v = v(vdd) * v(pdset)
+rpd pd_src pd 1k
+
 * SOURCE IMPEDANCE
 rsrcp sigp inp 50
 rsrcn sign inn 50

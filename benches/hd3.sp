@@ -10,7 +10,7 @@ hd3: third harmonic at 500 mVppd output, codes 31 and 0, coherent tone near 245 
 .include harness.inc
 vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.05 {tone})
 vsign sign 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 {tone})
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 .include ../cells/pfd_couple.sp
 .include ../cells/pfd_cmsense.sp
 .include ../cells/pfd_bias.sp

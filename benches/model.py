@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pfdmeas.hd3 import MIN_ROWS, harmonics  # noqa: E402
-from pfdmeas.model import cubic, gains, hd3_of_cubic, poles  # noqa: E402
+from pfdmeas.model import (  # noqa: E402
+    attenuator_law, cubic, gains, hd3_of_cubic, input_capacitance, pd_drop, poles, worst_difference)
 from pfdmeas.wrdata import MeasurementError, read_columns  # noqa: E402
 
 VERILOG_A = ROOT / "model" / "pomflashdriver.va"
@@ -31,6 +32,8 @@ SLOW_SETTLE = 2  # cycles
 SLOW_CYCLES = 4
 SLOW_SAMPLES = 256  # a cycle
 OVERDRIVE = 1.0  # transfer sweep against the input for 500 mVppd out
+CIN_HZ = 245e6  # as benches/cmt.sp
+CIN_CODES = (0, 8, 16, 24, 31)
 FAILURE = re.compile(r"error|failed|aborted|too small|singular|not found", re.IGNORECASE)
 
 
@@ -55,14 +58,16 @@ vsign sign 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 {tone})
 TRANSISTORS = """\
 .include {netlist}
 .include {top}
-xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver
+xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 """
 
 MODEL = """\
 .include pfdmodel.lib
-n1 inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pfdmodel
+n1 inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pfdmodel
 """
 
+# Both responses are taken from the input pins, because the model loads its inputs with cin
+# and so makes the 50 ohm source's pole by itself.
 AC_CONTROL = f"""\
 .control
 set wr_singlescale
@@ -77,7 +82,7 @@ let imag_part = vector(32)
 while code < 32
   alter vcode = $&code
   ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}
-  let response = v(outp) - v(outn)
+  let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let response_re = real(response)
   let response_im = imag(response)
   set value_re = $&response_re
@@ -95,9 +100,60 @@ wrdata gains.txt real_part imag_part
 * CODE 31 SWEEP
 alter vcode = 31
 ac dec 40 {POLE_START_HZ:g} {POLE_STOP_HZ:g}
-let response_re = real(v(outp) - v(outn))
-let response_im = imag(v(outp) - v(outn))
+let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let response_re = real(response)
+let response_im = imag(response)
 wrdata poles.txt response_re response_im
+.endc
+"""
+
+# Differential drive, as in benches/cmt.sp, since the stimulus already turns vsign in antiphase.
+CIN_CONTROL = f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* INPUT ADMITTANCE
+let index = 0
+let codes = vector({len(CIN_CODES)})
+let admittance_re = vector({len(CIN_CODES)})
+let admittance_im = vector({len(CIN_CODES)})
+foreach loadcode {' '.join(str(code) for code in CIN_CODES)}
+  alter vcode = $loadcode
+  ac lin 1 {CIN_HZ:g} {CIN_HZ:g}
+  let admittance = -i(vsigp) / v(inp)
+  let point_re = real(admittance)
+  let point_im = imag(admittance)
+  set value_re = $&point_re
+  set value_im = $&point_im
+  setplot const
+  let codes[index] = $loadcode
+  let admittance_re[index] = $value_re
+  let admittance_im[index] = $value_im
+  destroy all
+  let index = index + 1
+end
+setscale codes
+wrdata {{output}} admittance_re admittance_im
+.endc
+"""
+
+PD_CONTROL = """\
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+* OUTPUTS WITH PD HIGH
+alter @vpdset[pwl] = [ 0 1 ]
+save outp outn vdd
+tran $&sample $&stop $&start $&maxstep
+linearize
+let vsupply = v(vdd)
+let voutp = v(outp)
+let voutn = v(outn)
+wrdata pd_model.txt vsupply voutp voutn
 .endc
 """
 
@@ -162,10 +218,13 @@ def spiceinit(header, model):
     return "\n".join(lines) + "\n"
 
 
-def model_card(gain_values, c3, f1, f2):
+def model_card(gain_values, c3, f1, f2, inputs=None):
     lines = [".model pfdmodel pomflashdriver"]
     lines += [f"+ gain{code}={value:.12g}" for code, value in enumerate(gain_values)]
     lines += [f"+ c3={c3:.12g} f1={f1:.12g} f2={f2:.12g}"]
+    if inputs is not None:
+        cin0, cin31, bend = inputs
+        lines += [f"+ cin0={cin0:.12g} cin31={cin31:.12g} cinbend={bend:.12g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -225,6 +284,18 @@ def fit(folder):
     return gain_values, c3, f1, f2
 
 
+def input_loads(path):
+    table = read_columns(path, ["codes", "admittance_re", "admittance_im"], min_rows=len(CIN_CODES))
+    try:
+        codes, capacitance = input_capacitance(table["codes"], CIN_HZ,
+                                               table["admittance_re"] + 1j * table["admittance_im"])
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if tuple(codes.tolist()) != CIN_CODES:
+        raise MeasurementError(f"{path}: codes {codes.tolist()}, expected {list(CIN_CODES)}")
+    return codes, capacitance
+
+
 def spectrum(path):
     table = read_columns(path, ["time", "vout", "vin", "supply_w"], min_rows=MIN_ROWS)
     try:
@@ -251,23 +322,37 @@ def main():
                          timing=SLOW_TIMING),
         "hd3_transistors": deck("model: hd3 of the transistors", header, transistors,
                                 TRAN_CONTROL.format(overdrive=1, output="hd3_transistors.txt")),
+        "cin_transistors": deck("model: input capacitance of the transistors", header, transistors,
+                                CIN_CONTROL.format(output="cin_transistors.txt")),
     }
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text, encoding="utf-8")
     run_all(folder, list(decks))
 
-    # MODEL RUN
+    # MODEL RUNS
     gain_values, c3, f1, f2 = fit(folder)
-    (folder / "pfdmodel.lib").write_text(model_card(gain_values, c3, f1, f2), encoding="utf-8")
-    (folder / "hd3_model.sp").write_text(
-        deck("model: hd3 of the Verilog-A model", header, MODEL,
-             TRAN_CONTROL.format(overdrive=1, output="hd3_model.txt")),
-        encoding="utf-8")
-    ngspice(folder, "hd3_model")
+    codes, cin_transistors = input_loads(folder / "cin_transistors.txt")
+    cin0, cin31, bend = attenuator_law(codes, cin_transistors)
+    (folder / "pfdmodel.lib").write_text(model_card(gain_values, c3, f1, f2, (cin0, cin31, bend)),
+                                         encoding="utf-8")
+    decks = {
+        "hd3_model": deck("model: hd3 of the Verilog-A model", header, MODEL,
+                          TRAN_CONTROL.format(overdrive=1, output="hd3_model.txt")),
+        "cin_model": deck("model: input capacitance of the Verilog-A model", header, MODEL,
+                          CIN_CONTROL.format(output="cin_model.txt")),
+        "pd_model": deck("model: outputs of the Verilog-A model powered down", header, MODEL, PD_CONTROL),
+    }
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text, encoding="utf-8")
+    run_all(folder, list(decks))
 
     # FIGURES
     model = spectrum(folder / "hd3_model.txt")
     transistor = spectrum(folder / "hd3_transistors.txt")
+    _, cin_model = input_loads(folder / "cin_model.txt")
+    _, cin_error = worst_difference(codes, cin_model, cin_transistors)
+    table = read_columns(folder / "pd_model.txt", ["vsupply", "voutp", "voutn"], min_rows=MIN_ROWS)
+    pd_low = pd_drop(table["vsupply"], table["voutp"], table["voutn"])
     amplitude = transistor["vout_mvppd"] / 2e3 / 10 ** (transistor["gain_db"] / 20)
     figures = {
         "hd3_err_db": abs(model["hd3_dbc"] - transistor["hd3_dbc"]),
@@ -280,6 +365,11 @@ def main():
         "hd3_cubic_dbc": hd3_of_cubic(amplitude, c3),
         "gain245_model_db": model["gain_db"],
         "gain245_transistor_db": transistor["gain_db"],
+        "model_cin0_ff": cin0 * 1e15,
+        "model_cin31_ff": cin31 * 1e15,
+        "model_cin_bend": bend,
+        "model_cin_err_ff": abs(cin_error) * 1e15,
+        "model_pd_out_mv": pd_low * 1e3,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -22,8 +22,9 @@ PROBED = (0, 31)
 FREQUENCY = 10e6
 JOBS = 3
 CODE_PINS = ["g4", "g3", "g2", "g1", "g0"]
-# Each array's section of the core, its ports, and the core nodes that the copy takes from the
-# driver through a buffer (the attenuator switches return to vr).
+# Each array's section of the core, its ports, and the driver's nodes that the copy takes through
+# a buffer (the attenuator switches return to vr). The attenuator's gate lines h0 to h4 follow the
+# code pins while pd is low, so the copy takes the code pins in their place.
 ARRAYS = {
     "degeneration": ("DEGENERATION ARRAY", ["s1", "s2"], []),
     "attenuator": ("INPUT ATTENUATOR", ["gp", "gn"], ["vr"]),
@@ -54,7 +55,7 @@ def nodes(line):
 
 def probe_subckt(name, title, ports, buffered):
     """A copy of one array of the core as its own subcircuit, with the code pins, vdd and vss."""
-    lines = section(title)
+    lines = [re.sub(r"\bh([0-4])\b", r"g\1", line) for line in section(title)]
     core_ports = set((ROOT / "cells/pfd_core.sp").read_text().split(".subckt pfd_core", 1)[1]
                      .splitlines()[0].split())
     outer = ports + CODE_PINS + buffered + ["vdd", "vss"]
@@ -85,7 +86,7 @@ def deck(corner, temp):
     code_pins = " ".join(f"probe_{pin}" for pin in CODE_PINS)
     for name, dc in (("degeneration", 0.25), ("attenuator", 0.6)):
         buffered = ARRAYS[name][2]
-        lines += [f"e{node} probe_{node} 0 xdut.xdrv.xcore.{node} 0 1" for node in buffered]
+        lines += [f"e{node} probe_{node} 0 xdut.xdrv.{node} 0 1" for node in buffered]
         lines += [
             f"v{name}bias {name}_bias 0 {dc}",
             f"v{name}p {name}_p {name}_bias dc 0 ac 0.5",

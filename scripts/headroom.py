@@ -27,7 +27,7 @@ DRIVER = [
     f".include {ROOT}/benches/harness.inc",
     "vsigp sigp 0 dc 0.9 ac 0.5",
     "vsign sign 0 dc 0.9 ac 0.5 180",
-    "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+    "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver",
 ]
 
 
@@ -94,7 +94,7 @@ def deck(corner, code, found, gate_cm):
         f".include {ROOT}/benches/harness.inc",
         f"vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.01 {TONE_HZ})",
         f"vsign sign 0 dc 0.9 ac 0.5 180 sin(0.9 -0.01 {TONE_HZ})",
-        "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0 pomflashdriver",
+        "xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver",
     ]
     if gate_cm is not None:
         # a DC-coupled input: the pair's gates held at the input common mode
@@ -211,7 +211,7 @@ def main():
     parser.add_argument("--gate-cm", type=float, help="hold the pair's gates at this DC level (a DC-coupled input)")
     arguments = parser.parse_args()
     subckts = read_subckts()
-    top = "inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd 0".split()
+    top = "inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0".split()
     found = devices(subckts, "pomflashdriver", "xdut", top)
     chosen = [corner for corner in corners() if not arguments.corner or corner["name"] in arguments.corner]
     lines = [
