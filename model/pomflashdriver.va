@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pomflashdriver(inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, vdd, vss);
-    inout inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, vdd, vss;
-    electrical inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, vdd, vss;
+module pomflashdriver(inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, pd, vdd, vss);
+    inout inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, pd, vdd, vss;
+    electrical inp, inn, outp, outn, vcmref, iref, g4, g3, g2, g1, g0, pd, vdd, vss;
     electrical pole1, pole2;
 
     // GAIN OF EACH CODE (V/V)
@@ -49,11 +49,14 @@ parameter real gain31 = 1.0 from (0:inf);
 
     // TERMINALS
     parameter real rin = 1e9 from (0:inf);         // each input to vss
+    parameter real cin0 = 2.5e-12 from [0:inf);    // each input to vss at code 0
+    parameter real cin31 = 0.85e-12 from [0:inf);  // each input to vss at code 31
+    parameter real cinbend = 0.0 from (-1:inf);    // bend of cin against code, 0 for a straight line
     parameter real rout = 5.0 from (0:inf);        // each output, series
     parameter real riref = 5e3 from (0:inf);       // reference current pin to vss
     parameter real vsharp = 0.01 from (0:inf);     // width of the code threshold
 
-    real half, b4, b3, b2, b1, b0, k, gain, x, y, tau1, tau2;
+    real half, b4, b3, b2, b1, b0, k, gain, asleep, awake, x, y, tau1, tau2, hung, cin;
     integer code;
 
     analog begin
@@ -104,9 +107,13 @@ parameter real gain31 = 1.0 from (0:inf);
             default: gain = gain31;
         endcase
 
+        // POWER-DOWN
+        asleep = 0.5 * (1 + tanh((V(pd, vss) - half) / vsharp));
+        awake = 1 - asleep;
+
         // CUBIC AHEAD OF THE POLES
         x = V(inp, inn);
-        y = gain * (x - c3 * x * x * x);
+        y = awake * gain * (x - c3 * x * x * x);
 
         // TWO REAL POLES
         tau1 = 1 / (`M_TWO_PI * f1);
@@ -118,12 +125,21 @@ parameter real gain31 = 1.0 from (0:inf);
 
         // OUTPUTS ABOUT VCMREF
         // Each output is a Norton source to vss, so that no signal current flows in vcmref.
-        I(outp, vss) <+ (V(outp, vss) - V(vcmref, vss) - V(pole2) / 2) / rout;
-        I(outn, vss) <+ (V(outn, vss) - V(vcmref, vss) + V(pole2) / 2) / rout;
+        // Power-down hands the same rout over to vdd, which pulls both outputs up.
+        I(outp, vss) <+ awake * (V(outp, vss) - V(vcmref, vss) - V(pole2) / 2) / rout;
+        I(outn, vss) <+ awake * (V(outn, vss) - V(vcmref, vss) + V(pole2) / 2) / rout;
+        I(outp, vdd) <+ asleep * V(outp, vdd) / rout;
+        I(outn, vdd) <+ asleep * V(outn, vdd) / rout;
 
         // INPUT AND BIAS LOADS
-        I(inp, vss) <+ V(inp, vss) / rin;
-        I(inn, vss) <+ V(inn, vss) / rin;
+        // The attenuator hangs 31 - k equal units on each gate at code k, behind the coupling MIM,
+        // so cin rises more slowly than the count of units. It is the capacitance each input shows
+        // under differential drive, as benches/cmt.sp measures it, so any capacitance between the
+        // two inputs is counted twice and a common-mode drive sees too much.
+        hung = (31 - k) / 31;
+        cin = cin31 + (cin0 - cin31) * hung * (1 + cinbend) / (1 + cinbend * hung);
+        I(inp, vss) <+ V(inp, vss) / rin + ddt(cin * V(inp, vss));
+        I(inn, vss) <+ V(inn, vss) / rin + ddt(cin * V(inn, vss));
         I(iref, vss) <+ V(iref, vss) / riref;
     end
 endmodule

@@ -15,6 +15,7 @@ POLE_ERROR_MAX = 0.5  # rms error of the fit relative to the response
 CUBIC_POINTS_MIN = 16
 CUBIC_PEAK_MIN = 0.05  # V peak, a smaller sweep leaves the driver's cubic under the simulator's tolerance
 CUBIC_SYMMETRY_MIN = 0.5  # the shorter side of the sweep against the longer
+PD_DROP_MAX = 5e-3  # V, either output from vdd while powered down
 
 
 def _finite(name, values):
@@ -217,3 +218,102 @@ def hd3_of_cubic(amplitude, c3):
     if fundamental == 0.0:
         raise MeasurementError("the fundamental cancels at this amplitude")
     return 20.0 * math.log10(abs(0.25 * c3 * amplitude**2) / fundamental)
+
+
+# INPUT CAPACITANCE
+
+def input_capacitance(codes, frequency, admittance):
+    codes = _real("codes", codes)
+    try:
+        admittance = _finite("admittance", np.asarray(admittance, dtype=complex))
+    except (TypeError, ValueError):
+        raise MeasurementError("admittance is not an array of numbers") from None
+    frequency = float(frequency)
+    if not math.isfinite(frequency) or frequency <= 0.0:
+        raise MeasurementError(f"frequency {frequency:g} Hz is not positive and finite")
+    if len(codes) != len(admittance):
+        raise MeasurementError(f"{len(codes)} codes but {len(admittance)} admittances")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > CODES - 1)):
+        raise MeasurementError(f"a code is not a whole number from 0 to {CODES - 1}")
+    if len(set(codes.tolist())) != len(codes):
+        raise MeasurementError("a code appears more than once")
+
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if np.any(capacitance <= 0.0):
+        code = int(codes[np.argmax(capacitance <= 0.0)])
+        raise MeasurementError(f"the input at code {code} is not capacitive")
+    order = np.argsort(codes)
+    return codes[order].astype(int), capacitance[order]
+
+
+def attenuator_law(codes, capacitance):
+    codes = _real("codes", codes)
+    capacitance = _real("capacitance", capacitance)
+    if len(codes) != len(capacitance):
+        raise MeasurementError(f"{len(codes)} codes but {len(capacitance)} capacitances")
+
+    # ENDS
+    # Code 0 hangs all 31 attenuator units on the gates and code 31 none, so the order of the
+    # two ends is a check on the code pins as much as on the measurement.
+    ends = []
+    for code in (0, CODES - 1):
+        found = np.flatnonzero(codes == code)
+        if len(found) != 1:
+            raise MeasurementError(f"code {code} appears {len(found)} times, expected once")
+        ends.append(float(capacitance[found[0]]))
+    cin0, cin31 = ends
+    if cin31 <= 0.0:
+        raise MeasurementError(f"capacitance at code {CODES - 1} is not positive")
+    if cin0 <= cin31:
+        raise MeasurementError(
+            f"code 0 loads the input with {cin0 * 1e15:.4g} fF, no more than code {CODES - 1} "
+            f"({cin31 * 1e15:.4g} fF)")
+
+    # BEND
+    # The units sit behind the coupling MIM, so the share of the span at a middle code follows
+    # hung (1 + bend) / (1 + bend hung), with hung the fraction of the 31 units on the gates.
+    # Cleared of its denominator the law is linear in bend, which is fitted by least squares.
+    middle = (codes > 0) & (codes < CODES - 1)
+    if not np.any(middle):
+        raise MeasurementError(f"no code between 0 and {CODES - 1} to fit the bend of the law")
+    hung = (CODES - 1 - codes[middle]) / (CODES - 1)
+    share = (capacitance[middle] - cin31) / (cin0 - cin31)
+    offset = share - hung
+    slope = hung * (share - 1)
+    if not np.any(slope):
+        raise MeasurementError("every middle code sits at the capacitance of code 0, the bend is unbounded")
+    bend = float(-np.dot(offset, slope) / np.dot(slope, slope))
+    if bend <= -1.0:
+        raise MeasurementError(f"the middle codes call for a bend of {bend:.4g}, the law needs more than -1")
+    return cin0, cin31, bend
+
+
+def worst_difference(codes, measured, reference):
+    codes = _real("codes", codes)
+    measured = _real("measured", measured)
+    reference = _real("reference", reference)
+    if not len(codes) == len(measured) == len(reference):
+        raise MeasurementError(
+            f"{len(codes)} codes, {len(measured)} measured and {len(reference)} reference values")
+    if len(codes) == 0:
+        raise MeasurementError("no codes to compare")
+    difference = measured - reference
+    worst = int(np.argmax(np.abs(difference)))
+    return int(codes[worst]), float(difference[worst])
+
+
+# POWER-DOWN
+
+def pd_drop(vdd, outp, outn):
+    vdd, outp, outn = (_real(name, values) for name, values in (("vdd", vdd), ("outp", outp), ("outn", outn)))
+    if not len(vdd) == len(outp) == len(outn):
+        raise MeasurementError(f"vdd, outp and outn hold {len(vdd)}, {len(outp)} and {len(outn)} values")
+    if len(vdd) == 0:
+        raise MeasurementError("the record is empty")
+    drop = np.concatenate([vdd - outp, vdd - outn])
+    worst = float(drop[np.argmax(np.abs(drop))])
+    if abs(worst) > PD_DROP_MAX:
+        raise MeasurementError(
+            f"vdd less an output comes to {worst * 1e3:.4g} mV while powered down, "
+            f"beyond {PD_DROP_MAX * 1e3:g} mV either way")
+    return worst

@@ -60,12 +60,16 @@ def main():
             "transfer": bench.deck("sweep: slow transfer", header, transistors,
                                    bench.TRAN_CONTROL.format(overdrive=bench.OVERDRIVE, output="transfer.txt"),
                                    timing=bench.SLOW_TIMING),
+            "cin": bench.deck("sweep: input capacitance", header, transistors,
+                              bench.CIN_CONTROL.format(output="cin_transistors.txt")),
         }
         for deck_name, text in decks.items():
             (folder / f"{deck_name}.sp").write_text(text)
         bench.run_all(folder, list(decks))
         gain_values, c3, f1, f2 = bench.fit(folder)
-        (folder / "pfdmodel.lib").write_text(bench.model_card(gain_values, c3, f1, f2))
+        codes, capacitance = bench.input_loads(folder / "cin_transistors.txt")
+        inputs = bench.attenuator_law(codes, capacitance)
+        (folder / "pfdmodel.lib").write_text(bench.model_card(gain_values, c3, f1, f2, inputs))
 
         # GAIN OF EVERY CODE ON THE MODEL
         # The bench's own ac deck, run on the model once the fit has read the transistors' tables.

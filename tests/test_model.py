@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from pfdmeas.hd3 import harmonics
-from pfdmeas.model import cubic, gains, hd3_of_cubic, poles
+from pfdmeas.model import (attenuator_law, cubic, gains, hd3_of_cubic, input_capacitance, pd_drop, poles,
+                           worst_difference)
 from pfdmeas.wrdata import MeasurementError
 
 GAIN = 2.1
@@ -12,6 +13,10 @@ F1 = 1.7e9
 F2 = 6.3e9
 C3 = 1.5  # 1/V^2
 PEAK = 0.15  # V
+CIN0 = 2.5e-12
+CIN31 = 0.86e-12
+BEND = 0.55
+CIN_HZ = 245e6
 
 
 def sweep(f1=F1, f2=F2, gain=GAIN, points=121):
@@ -238,3 +243,159 @@ def test_hd3_of_cubic_rises_40_db_a_decade():
 def test_hd3_of_cubic_bad_input(amplitude, c3, phrase):
     with pytest.raises(MeasurementError, match=phrase):
         hd3_of_cubic(amplitude, c3)
+
+
+# INPUT CAPACITANCE
+
+def attenuator(codes, bend=BEND, cin0=CIN0, cin31=CIN31):
+    hung = (31 - np.asarray(codes, dtype=float)) / 31
+    return cin31 + (cin0 - cin31) * hung * (1 + bend) / (1 + bend * hung)
+
+
+def loads(codes=(0, 8, 16, 24, 31), conductance=2e-5):
+    codes = np.array(codes)
+    capacitance = attenuator(codes)
+    return codes, capacitance, conductance + 2j * np.pi * CIN_HZ * capacitance
+
+
+def test_input_capacitance_known_answer():
+    codes, capacitance, admittance = loads()
+    found_codes, found = input_capacitance(codes, CIN_HZ, admittance)
+    assert found_codes.tolist() == [0, 8, 16, 24, 31]
+    assert found == pytest.approx(capacitance, rel=1e-12)
+    assert found[0] == pytest.approx(CIN0, rel=1e-12)
+    assert found[-1] == pytest.approx(CIN31, rel=1e-12)
+
+
+def test_input_capacitance_in_code_order():
+    codes, capacitance, admittance = loads()
+    found_codes, found = input_capacitance(codes[::-1], CIN_HZ, admittance[::-1])
+    assert found_codes.tolist() == codes.tolist()
+    assert found == pytest.approx(capacitance, rel=1e-12)
+
+
+def test_input_capacitance_ignores_conductance():
+    codes, capacitance, admittance = loads(conductance=0.02)
+    assert input_capacitance(codes, CIN_HZ, admittance)[1] == pytest.approx(capacitance, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, phrase", [
+    (lambda codes, admittance: (codes, CIN_HZ, admittance.conj()), "at code 0 is not capacitive"),
+    (lambda codes, admittance: (codes, CIN_HZ, admittance.real), "at code 0 is not capacitive"),
+    (lambda codes, admittance: (codes, 0.0, admittance), "not positive"),
+    (lambda codes, admittance: (codes, np.nan, admittance), "not positive and finite"),
+    (lambda codes, admittance: (codes[:-1], CIN_HZ, admittance), "4 codes but 5 admittances"),
+    (lambda codes, admittance: (np.where(codes == 8, 0, codes), CIN_HZ, admittance), "more than once"),
+    (lambda codes, admittance: (np.where(codes == 31, 32, codes), CIN_HZ, admittance), "from 0 to 31"),
+    (lambda codes, admittance: (codes + 0.5, CIN_HZ, admittance), "not a whole number"),
+    (lambda codes, admittance: (codes, CIN_HZ, np.where(codes == 16, np.nan, admittance)), "holds NaN"),
+    (lambda codes, admittance: (codes, CIN_HZ, ["1e-5+3.8e-3j"] * 4 + ["garbled"]), "not an array"),
+])
+def test_input_capacitance_bad_input(change, phrase):
+    codes, _, admittance = loads()
+    with pytest.raises(MeasurementError, match=phrase):
+        input_capacitance(*change(codes, admittance))
+
+
+# ATTENUATOR LAW
+
+@pytest.mark.parametrize("bend", [BEND, 2 * BEND, -0.3, 0.0])
+def test_attenuator_law_known_answer(bend):
+    codes = np.array([0, 8, 16, 24, 31])
+    cin0, cin31, found = attenuator_law(codes, attenuator(codes, bend))
+    assert (cin0, cin31) == pytest.approx((CIN0, CIN31), rel=1e-12)
+    assert found == pytest.approx(bend, abs=1e-9)
+
+
+def test_attenuator_law_any_order():
+    codes = np.array([31, 16, 0, 24, 8])
+    assert attenuator_law(codes, attenuator(codes)) == pytest.approx((CIN0, CIN31, BEND), rel=1e-9)
+
+
+def test_attenuator_law_one_middle_code():
+    assert attenuator_law([0, 16, 31], attenuator([0, 16, 31]))[2] == pytest.approx(BEND, rel=1e-9)
+
+
+def test_attenuator_law_least_squares():
+    # Equal and opposite errors at codes 8 and 24 leave the bend near its own value.
+    codes = np.array([0, 8, 16, 24, 31])
+    capacitance = attenuator(codes) + np.array([0.0, 5e-15, 0.0, -5e-15, 0.0])
+    assert attenuator_law(codes, capacitance)[2] == pytest.approx(BEND, abs=0.02)
+
+
+@pytest.mark.parametrize("codes, values, phrase", [
+    ([0, 16, 31], [CIN31, 1.5e-12, CIN0], "no more than code 31"),
+    ([31, 16, 0], [CIN0, 1.5e-12, CIN31], "no more than code 31"),
+    ([0, 16, 31], [CIN0, 1.5e-12, CIN0], "no more than code 31"),
+    ([0, 16], [CIN0, CIN31], "code 31 appears 0 times"),
+    ([0, 0, 16, 31], [CIN0, CIN0, 1.5e-12, CIN31], "code 0 appears 2 times"),
+    ([0, 16, 31], [CIN0, 1.5e-12, -CIN31], "code 31 is not positive"),
+    ([0, 31], [CIN0, CIN31], "no code between 0 and 31"),
+    ([0, 16, 31], [CIN0, CIN0, CIN31], "bend is unbounded"),
+    ([0, 16, 31], [CIN0, 0.9 * CIN31, CIN31], "bend of .* needs more than -1"),
+    ([0, 16, 31], [CIN0, 1.5e-12], "3 codes but 2 capacitances"),
+    ([0, 16, 31], [np.nan, 1.5e-12, CIN31], "capacitance holds NaN"),
+])
+def test_attenuator_law_bad_input(codes, values, phrase):
+    with pytest.raises(MeasurementError, match=phrase):
+        attenuator_law(codes, values)
+
+
+# WORST DIFFERENCE
+
+def test_worst_difference_keeps_code_and_sign():
+    codes = [0, 8, 16]
+    assert worst_difference(codes, [1.0, 2.0, 3.0], [1.0, 2.3, 2.9]) == pytest.approx((8, -0.3))
+    assert worst_difference(codes, [1.0, 2.0, 3.0], [1.0, 2.1, 2.6]) == pytest.approx((16, 0.4))
+    assert worst_difference(codes[::-1], [3.0, 2.0, 1.0], [2.6, 2.1, 1.0]) == pytest.approx((16, 0.4))
+    assert worst_difference(codes[::-1], [3.0, 2.0, 1.0], [2.9, 2.3, 1.0]) == pytest.approx((8, -0.3))
+
+
+@pytest.mark.parametrize("codes, measured, reference, phrase", [
+    ([0, 31], [1.0], [1.0, 2.0], "2 codes, 1 measured and 2 reference"),
+    ([], [], [], "no codes"),
+    ([0, 31], [1.0, np.inf], [1.0, 2.0], "measured holds NaN or infinity"),
+    ([0, 31], [1.0, 2.0], ["1.0", "2.0"], "reference is not an array of real numbers"),
+])
+def test_worst_difference_bad_input(codes, measured, reference, phrase):
+    with pytest.raises(MeasurementError, match=phrase):
+        worst_difference(codes, measured, reference)
+
+
+# POWER-DOWN
+
+def outputs(drop_p=0.0, drop_n=0.0, samples=50):
+    vdd = np.full(samples, 1.2)
+    return vdd, vdd - drop_p, vdd - drop_n
+
+
+def test_pd_drop_known_answer():
+    vdd, outp, outn = outputs(1e-3, 2e-3)
+    assert pd_drop(vdd, outp, outn) == pytest.approx(2e-3, rel=1e-9)
+    assert pd_drop(vdd, outn, outp) == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_pd_drop_either_side_of_vdd():
+    vdd, outp, outn = outputs(1e-3, -3e-3)
+    assert pd_drop(vdd, outp, outn) == pytest.approx(-3e-3, rel=1e-9)
+    assert pd_drop(vdd, outn, outp) == pytest.approx(-3e-3, rel=1e-9)
+
+
+def test_pd_drop_worst_sample():
+    vdd, outp, outn = outputs()
+    outn[17] -= 4e-3
+    assert pd_drop(vdd, outp, outn) == pytest.approx(4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, phrase", [
+    (lambda vdd, outp, outn: (vdd, outp - 0.006, outn), "comes to 6 mV"),
+    (lambda vdd, outp, outn: (vdd, outp, outn + 0.006), "comes to -6 mV"),
+    (lambda vdd, outp, outn: (vdd, outp - 0.6, outn - 0.6), "comes to 600 mV"),
+    (lambda vdd, outp, outn: (vdd, outp[:-1], outn), "hold 50, 49 and 50 values"),
+    (lambda vdd, outp, outn: (vdd[:0], outp[:0], outn[:0]), "empty"),
+    (lambda vdd, outp, outn: (vdd, np.where(np.arange(50) == 9, np.nan, outp), outn), "outp holds NaN"),
+    (lambda vdd, outp, outn: (vdd, outp, outn.astype(str)), "outn is not an array of real numbers"),
+])
+def test_pd_drop_bad_input(change, phrase):
+    with pytest.raises(MeasurementError, match=phrase):
+        pd_drop(*change(*outputs()))
