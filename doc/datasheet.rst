@@ -9,8 +9,9 @@ sources, and a MIM attenuator from each gate to an internal return node that han
 on the gates the lower the code, so the gain rises with the code from -0.9 to -2.1 dB at code 0 to 6.4 to 7.9 dB
 at code 31 over the corners, in steps of 0.21 to 0.39 dB. A common-mode loop holds the outputs on
 the 0.65 V reference at every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
-replica of the pair. The core is drawn and every figure of the transistors below comes from its
-extracted netlist.
+replica of the pair. A power-down pin turns the driver off to a few tens of microamperes, and it
+wakes within about 0.1 us. The core is drawn and every figure of the transistors below comes from
+its extracted netlist.
 
 Block diagram
 -------------
@@ -27,6 +28,7 @@ Block diagram
 
        inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn     vgcm from the replica bias (pfd_bias)
        gp ─┤├─ PMOS to vr while the bit is low, 2^k units of 123 fF for bit k, the same on gn
+       each switch node ─ long PMOS to vr while pd is high
        outp ─19k─┬─19k─ outn   cms ─► error amplifier ◄─ vcmref ─► vcmfb (4.7 pF to vdd)
 
 .. list-table::
@@ -36,7 +38,7 @@ Block diagram
      - Contents
      - View
    * - pfd_core
-     - pair, tails, degeneration array, input attenuator, loads, injection PMOS, error amplifier, Cc
+     - pair, tails, degeneration array, input attenuator with its power-down returns, loads, injection PMOS, error amplifier, Cc
      - drawn, extracted
    * - pfd_couple
      - 6.2 pF coupling MIMs and 390 k rhigh gate resistors
@@ -45,13 +47,13 @@ Block diagram
      - two 19.4 k rppd sense resistors
      - schematic
    * - pfd_bias
-     - reference mirror and replica gate bias
+     - reference mirror, replica gate bias, keeper, attenuator return sink and power-down switches
      - schematic
 
 Ports
 -----
 
-SPICE order: ``inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss``.
+SPICE order: ``inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss``.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +82,10 @@ SPICE order: ``inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss``.
      - input
      - 0 or vdd, static
      - gain code, g4 is the MSB
+   * - pd
+     - input
+     - 0 or vdd, static
+     - power-down, active high
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V
@@ -260,6 +266,94 @@ core (``make plots``). The least bandwidth falls near code 15 at every corner, w
 still loads the gates with 16 units and the degeneration lead is not yet at its largest. Below
 1 MHz the response follows the input coupling alone. The off attenuator switches are held at a
 positive Vgs, so they add no corner of their own.
+
+Power-down
+----------
+
+With pd high the tails, the error amplifier and the main replica carry no current, the injection
+devices are held off and the outputs rise to vdd through the loads. The reference current keeps
+flowing into iref, which stays at its active level. A keeper (a tenth of the replica with a tenth
+of its feed, on in both modes) holds vgcm, so the gates stay on their resistors at their active
+bias and follow the input as in normal operation. The attenuator switches follow the code in
+both modes, and a long PMOS from each switch node to vr, on while pd is high, brings the nodes of
+the off units to vr. When pd falls, the tails' gate line and the common-mode loop come back
+within about 0.1 us, and the gates need no time to settle.
+
+The wake time is the time after pd falls beyond which every sample of v(outp) - v(outn) stays
+within 7.8 mV (half an LSB of the flash) of the same record with pd held low. It is taken with a
+coherent full-scale 10 MHz tone running through the whole record and pd falling once at a zero
+crossing and once at the crest. The figures below are from signoff sim runs of the pd and powerup
+benches at each corner on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, pd high
+     - Wake, code 0 / 31
+     - vgcm, pd high against active
+     - Output common mode 1 us after wake
+     - Gate time constant, code 0
+     - pd high after power-up, at least
+   * - tt
+     - 37.2 uA, 0.61 %
+     - 92 / 93 ns
+     - 0.5 mV
+     - 3.0 mV
+     - 4.7 us
+     - 23 us
+   * - ss_cold
+     - 33.6 uA, 0.58 %
+     - 105 / 105 ns
+     - 3.9 mV
+     - 4.7 mV
+     - 7.1 us
+     - 36 us
+   * - ss_hot
+     - 41.4 uA, 0.70 %
+     - 104 / 105 ns
+     - 6.8 mV
+     - 4.0 mV
+     - 3.2 us
+     - 16 us
+   * - ff_cold
+     - 38.7 uA, 0.61 %
+     - 83 / 83 ns
+     - 6.7 mV
+     - 2.7 mV
+     - 5.9 us
+     - 30 us
+   * - ff_hot
+     - 102 uA, 1.60 %
+     - 85 / 90 ns
+     - 4.8 mV
+     - 0.2 mV
+     - 2.6 us
+     - 13 us
+
+The supply current excludes the reference and includes leakage, and is taken from the transient.
+At ff_hot the tails leak 60 uA with their gates at vss, and the outputs then sit 8.5 mV under
+vdd. doc/pd_branches.rst lists every branch at ff_hot and tt (``make pd-branches``, schematic).
+
+Power-up sequence:
+
+1. Hold pd high while the supply and the reference current come up, at any code.
+2. Keep pd high for at least five code-0 gate time constants after the supply is up (the last
+   column), so that the gates reach vgcm and the switch nodes reach vr (about 2 us).
+3. Release pd. The code can change at any time after that.
+
+Without the returns, the first lower code after a power-up at code 31 moved the gates' common mode
+by 0.1 to 0.2 V for several gate time constants. With them, a change from code 31 to 0 dips the
+gates' common mode by 19 to 27 mV for a few nanoseconds, as the switches that turn on draw their
+channel charge, and 0.5 us later they are within 0.7 to 6 mV of their level before the change
+(powerup bench, at each corner). The own target of 10 mV for the dip is missed and listed in
+signoff/pending. The gain at code 0 read from a 2 MHz tone two gate time constants later is within
+0.08 dB of its ac value.
+
+.. image:: plots/wake.png
+
+At code 31 and code 0 the output follows the always-on record within 0.1 us of pd's fall (tt and
+ss_cold, extracted core, ``make plots``).
 
 .. image:: plots/hd3_swing.png
 

@@ -126,18 +126,18 @@ Findings
    * - R21
      - A wake time measured with a held input cannot be measured through the 2.4 us input coupling.
      - serious
-     - Not built yet: the power-down mode comes after the gain law.
-     - None yet (signoff/pending, R21).
+     - The pd bench runs a coherent full-scale 10 MHz tone through the whole record and compares every sample of v(outp) - v(outn) with the same record with pd held low. The wake time is the moment after which every sample stays within 7.8 mV.
+     - pd bench, codes 0 and 31, pd falling at a zero crossing and at the crest, five corners, own row wake_own (at most 1 us): 83 to 105 ns on the extracted core (signoff sim of the pd bench at each corner). doc/plots/wake.png draws the wake at tt and ss_cold.
    * - R22
      - The replica's 243 uA is 3.8 % of the active current, so it cannot stay on in power-down, and a replica cut to a tenth on the same resistor loses vgcm.
      - serious
-     - Not built yet.
-     - None yet (signoff/pending, R22).
+     - The reference current stays on the diode in power-down, and a switch between the diode and the tails' gate line (vbn) pulls that line to vss instead. A keeper, a tenth of the replica with a tenth of its feed, stays on in both modes, and the main replica's path opens. The main feed's diode is pulled to vdd, because its leakage lifted the keeper 31 mV at ff_hot (doc/failures.rst). The attenuator return sink moved to the bias cell on the diode's gate, so vr keeps its level.
+     - pd bench, own rows pd_current_tt_own (at most 1 % at tt) and pd_current_own (at most 2 %): 0.58 to 0.70 % at four corners and 1.60 % at ff_hot (102 uA, of which the tails leak 60 uA), and wake at ss_cold (105 ns) and ff_hot (90 ns). doc/pd_branches.rst lists every branch at ff_hot and tt (make pd-branches, schematic).
    * - R23
      - Holding the outputs at vcmref in power-down would sink about 2 mA per side through the loads.
      - minor
-     - Not built yet.
-     - None yet (signoff/pending, R23).
+     - The outputs rise to vdd through the loads, the injection gate line (vcmfb) is pulled to vdd, and the error amplifier's tail is off with the tails.
+     - pd bench prints out_pd_mv, vdd less the output common mode with pd high: 0.01 to 0.95 mV at four corners and 8.5 mV at ff_hot, where 30 uA of tail leakage per side crosses each 300 ohm load.
    * - R24
      - HD3 at code 0 read -42.7 dBc at ss_hot on the earlier core, because the sources swung +-70 mV at code 0 against +-24 mV at code 31 and reached under the tails' V* at the trough.
      - serious (own)
@@ -161,8 +161,8 @@ Findings
    * - R28
      - After power-up the off units' switch nodes sit away from their on level, so the first lower code kicks both gates by 0.1 to 0.2 V of common mode.
      - serious
-     - Not built yet: every switch on while pd is high, with the power-down mode.
-     - None yet (signoff/pending, R28).
+     - Every switch node has a long PMOS (0.3 by 19.2 um) to vr while pd is high, so the off units' nodes reach vr through a power-up held in power-down. Switching every attenuator unit on in power-down, as first built, left the input's value on the coupling MIMs when pd fell (doc/failures.rst), so the switches follow the code in every mode. The datasheet states the power-up sequence.
+     - powerup bench at five corners: the supply ramps with pd high at code 31, pd falls after five gate time constants and the code falls to 0. The gates' common mode dips 19 to 27 mV within a few nanoseconds and is back within 0.7 to 6 mV 0.5 us later (gate_shift_mv), against 0.1 to 0.2 V without the fix. Own row powerup_step_own (at most 10 mV at tt and ss_cold) is missed, 22.8 mV at tt, and stands in signoff/pending with its cause.
    * - R29
      - The gate resistor is 463 kOhm at 27 C on the typical model (290 to 644 kOhm over the corners), and the startup bench's 12.2 us record left the gates 54 mV from vgcm at ss_cold while its comment said they had settled.
      - serious
@@ -171,13 +171,13 @@ Findings
    * - R30
      - Clamping the gates in power-down would store the input on the coupling MIMs and release it as an offset.
      - blocker (wake target)
-     - Not built yet: the gates stay on their resistors in power-down and a keeper holds vgcm.
-     - None yet (signoff/pending, R30).
+     - The gates stay on their resistors in power-down and the keeper holds vgcm, their common node, so the coupling MIMs are never clamped. The attenuator's division does not change when pd falls either.
+     - pd bench at five corners, codes 0 and 31, pd falling at the crest and at a zero crossing, every sample against the always-on run: 83 to 105 ns, with 0.9 to 1.8 mV left at the end of the record (offset_end_mv).
    * - R31
      - A tenth-scale keeper does not sit at vgcm, and the unfed replica loads it.
      - minor
-     - Not built yet.
-     - None yet (signoff/pending, R31).
+     - The keeper's 1 um finger sits higher than the replica's 5 um fingers at the same density, so its resistor is shortened to centre it, and its feed copies the main feed device for device so that both carry the same mirror error. The main replica's path opens in power-down.
+     - pd bench prints keeper_mv, vgcm with pd high against the always-on run, own row keeper_own (at most 10 mV): 0.5 mV at tt, 3.9 mV at ss_cold, 4.8 mV at ff_hot and 6.7 to 6.8 mV at ss_hot and ff_cold.
 
 Input coupling
 --------------
@@ -226,4 +226,9 @@ These came out of the first simulations and were reviewed with the first circuit
   extracted loop (doc/failures.rst).
 - vcmfb is one node inside pfd_core, and the loop-gain probe sits at cms.
 - The second array of the gain law is an input attenuator at the gates rather than the planned
-  output shunt (R18, R19). The core's ports are unchanged.
+  output shunt (R18, R19).
+- In power-down the attenuator switches follow the code, where the plan had every switch on, and
+  a long PMOS per switch node brings the off nodes to vr instead (R28, R30). The attenuator return
+  sink moved from the core to the bias cell, so the core gained the ports vr and pdb.
+- The keeper is always on, and the reference current stays on the diode in power-down while a
+  switch takes the tails' gate line off it (R22, R31).

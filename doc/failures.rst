@@ -398,3 +398,83 @@ Fix: fixed-unit MIMs of 2.7 x 2.4 um, about the area of 4 x 1.6 um, and switched
 bench). In the whole sign-off run that followed, every own row held at the five corners: the
 least bandwidth of any code was 1.74 GHz (ff_hot, -20 C, code 15), code 31 reached 2.06 GHz, and
 the slowest step settled in 635 ps (ss_cold, code 31, which now carries the most lead).
+
+Keeper fed from the reference
+-----------------------------
+
+The first power-down circuit steered the reference current away from the bias diode and into the
+main replica while pd was high, so that vgcm needed no supply current of its own. In power-down
+vgcm then sat 36 mV under its active level at tt (pd bench on the schematic). The main mirror
+does not deliver 100 uA to the replica: its NMOS output runs at a higher Vds than the diode, and
+the operating point at the five corners on the schematic gave 100.5 uA at ss_cold, 105 uA at
+ss_hot, 111 uA at tt, 120 uA at ff_cold and 121 uA at ff_hot. Every active figure was set with
+that error, so the keeper has to carry it too.
+
+Fix: the reference stays on the diode in power-down, and a switch between the diode and the tails'
+gate line (vbn) turns the tails off instead. The keeper is a tenth of the replica with a tenth of
+its feed, each feed device a finger of the main mirror's devices at the same density, so that it
+carries the same mirror error.
+
+Keeper lifted by the main feed's leakage
+----------------------------------------
+
+With the tenth-scale keeper, vgcm in power-down sat 31 mV above its active level at ff_hot and
+10 mV above at ss_hot (operating points on the schematic). In power-down the main feed's NMOS is
+off, but at 105 C it still leaks about 1 uA, which its PMOS diode mirrors into vgcm. The keeper
+carried 13.6 uA at ff_hot against 12.4 uA when active.
+
+Fix: a PMOS pulls the main feed's diode (vbp) to vdd in power-down. The keeper then sat +0.5 mV
+from the active vgcm at tt, +3.9 mV at ss_cold, +6.7 mV at ss_hot, -6.8 mV at ff_cold and
+-4.8 mV at ff_hot (same runs). The spread left is the 1 um keeper finger against the replica's
+5 um fingers, on a keeper resistor shortened to centre it.
+
+Offset after a wake at the crest
+--------------------------------
+
+The first power-down circuit switched every attenuator unit on while pd was high, so that each
+switch node started at vr when the mode ended. At code 31 the gates then carried the code-0
+division of the input while pd was high, and when pd fell the units let go of the gates with the
+coupling MIMs charged for that division. If the input is away from zero at that moment, the
+difference stays on the MIMs and decays through the gate resistors. With pd falling at the crest
+of a full-scale 10 MHz tone at code 31, the output stood 88 mV from the always-on run 0.2 us after
+the fall and 67 mV after 1 us (pd bench at tt on the schematic). A fall at a zero crossing woke in
+83 ns, and code 0, whose division does not change, in 66 to 83 ns.
+
+With the switches following the code in power-down as well, both codes woke in 82 ns, but the
+power-up bench's common-mode step at the gates rose from 15.5 to 79.7 mV at tt, because the off
+units' nodes stay where the supply ramp left them. Any change of the attenuator with a signal
+present leaves such an offset, so the division must not change when pd falls, and the off nodes
+still need a path to vr while pd is high.
+
+Fix: the attenuator switches follow the code in every mode, and a long PMOS (0.3 by 19.2 um,
+0.9 to 1.1 MOhm over the corners) joins each switch node to vr while pd is high. It brings the g4
+nodes to vr with about 2 us and passes too little at 10 MHz to change the division. Both codes
+woke in 84 to 96 ns at tt, ss_cold and ff_hot on the schematic with 0.7 to 1.4 mV left at the end
+of the record, and the step at the gates was 15 to 23 mV. 0.15 by 9.6 um did as well on the
+schematic, but the kit's PCell drew a 0.3 um active for it, and 0.3 by 12 um left 1.8 to 2.8 mV.
+
+Gate step after a power-up
+--------------------------
+
+When the code falls from 31 to 0 after a power-up held in power-down, the gates' common mode still
+moves by 23 mV on the extracted core at tt (powerup bench), against 0.1 to 0.2 V without the
+returns. A probe of that run showed a fall of 15.7 mV within 2 ns of the change, 22.8 mV at 6 ns,
+10.8 mV at 0.1 us, 4.5 mV at 0.3 us and 3.1 mV at 0.5 us. The 31 switches that turn on at once on
+each gate draw their channel charge from their nodes, which take it from the gates through the
+units, and vr returns it within about 0.1 us. The shift that stays is the small part that R28 was
+about.
+
+- With every switch on in power-down (the first circuit) the step was 15.5 mV at tt on the
+  schematic and 23.6 mV on the extracted core. A probe there showed a4p 35 mV above vr 2 ns after
+  pd fell, lifted by the switches' gate-drain overlap as they turned off.
+- Slower edges on the switch gates (transmission gates of 0.5 by 4 um in the first circuit)
+  changed nothing, 15.9 mV.
+- A half-width dummy PMOS on each switch node, its gate driven by the complement of the switch's
+  gate, cut the first circuit's step to 7.8 mV at tt on the schematic (dummies of 0.5, 0.72, 1.5
+  and 2 times that width gave 11.7, 10.0, 10.5 and 14.0 mV). It needs ten more devices and five
+  more lines in the drawn core and is not built.
+- A 4 pF vr capacitor in place of 1 pF took the present circuit's step from 17.7 to 14.6 mV at tt
+  on the schematic, so vr's own dip is not the main path.
+
+The same charge moves whenever a lower code turns switches on in normal operation, which no bench
+measures yet. The row stays open (signoff/pending).

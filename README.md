@@ -37,14 +37,15 @@ attenuator load, while code 0, where the tails' capacitance already lowers the z
    inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn      (vgcm from the replica bias)
                     vgcm
    gp ─┤├─ a ─ PMOS to vr (on while its bit is low), 2^k units for bit k, the same on gn
-   vr: rppd from vdd, 10 uA to vss from the tail line, 1 pF to vdd
+   a ─ long PMOS to vr while pd is high, one for each bit node
+   vr: rppd from vdd, 13 uA to vss from the reference mirror, 1 pF to vdd
    outp ─Rcm─┬─Rcm─ outn      cms ─► error amplifier ◄─ vcmref ─► vcmfb (Cc to vdd)
              cms
 ```
 
 ## Ports
 
-SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 vdd vss`.
+SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss`.
 
 | Port | Direction | Level | Meaning |
 |---|---|---|---|
@@ -53,7 +54,23 @@ SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 v
 | vcmref | input | 0.65 V | common-mode reference |
 | iref | input | 100 µA into the pin | reference current, sourced from vdd |
 | g4..g0 | input | 0 or vdd, static | gain code, g4 is the MSB |
+| pd | input | 0 or vdd, static | power-down, active high |
 | vdd, vss | supply | 1.14 to 1.26 V | sg13_lv devices only |
+
+## Power-down
+
+With pd high the tails, the error amplifier and the main replica carry no current, the injection
+devices are held off and the outputs rise to vdd through the loads. The reference current keeps
+flowing into iref. A keeper, a tenth of the replica with a tenth of its feed, holds vgcm, so the
+gates stay on their resistors at their active bias and follow the input while pd is high. The
+attenuator switches follow the code in both modes, and a long PMOS from each switch node to vr,
+on while pd is high, brings the off units' nodes to vr, so that the first lower code after a
+power-up does not kick the gates. Hold pd high through power-up and for five code-0 gate time
+constants after it (13 to 36 us over the corners). The datasheet gives the figures at every
+corner. In signoff sim runs of the pd bench at each corner on the extracted core, the driver drew
+0.58 to 0.70 % of its active supply current with pd high (1.60 % at ff_hot, where the tails leak)
+and woke within 83 to 105 ns at codes 0 and 31, with pd falling at the crest or at a zero crossing
+of a full-scale tone.
 
 ## Results
 
@@ -167,6 +184,7 @@ Pass the tests of the measurement and netlist code:
 | `make model` | compiles the Verilog-A model (build/model/pomflashdriver.osdi) |
 | `make model-sweep` | HD3 against output swing at codes 0, 16 and 31 and the gain of every code on the model fitted at tt (doc/model_sweep.rst) |
 | `make plots` | the datasheet curves in doc/plots/ |
+| `make pd-branches` | every branch of the supply current with pd high at ff_hot and tt (doc/pd_branches.rst) |
 | `make results` | doc/results.rst, every row at every corner from the last whole sign-off run |
 | `make crossed` | the short benches at the crossed corners, outside CI (doc/crossed_corners.rst) |
 
@@ -182,9 +200,11 @@ the injection row. The input attenuator is two arrays of five rows beside the pa
 the left and the gn array its mirror image, with the bits interleaved and a dummy at each end of
 every row. The gates reach the MIMs' top plates, and the switch-side wiring lies on the bottom
 plates, so that it does not load the gates. The error amplifier and the compensation capacitor
-sit above the injection row. The attenuator's return vr is an rppd standing under Cc, a sink
-finger in the error amplifier's tail row and a 1 pF MIM beside Cc, and a 3 um link on Metal3 and
-Metal4 joins the two arrays' vr. The core is 321 by 179 um (57,640 um2). The input coupling network
+sit above the injection row. The attenuator's return vr is an rppd standing under Cc and a 1 pF
+MIM beside Cc, and a 3 um link on Metal3 and Metal4 joins the two arrays' vr. Its sink is in the
+bias cell. The power-down returns, five long PMOS for each array, stand in the channels past the
+arrays' outer ends with a tap at each end, and pdb reaches them on a lane over the arrays' top
+rows. The core is 327 by 179 um (58,627 um2). The input coupling network
 (pfd_couple), the sense resistors and the bias stay schematic leaves. signoff/pfd_core.toml checks
 DRC and LVS and simulates the core's one row on the extracted netlist.
 
@@ -209,7 +229,7 @@ device, 1.86 mA in each load, 1.11 mA in each injection device and 6.03 mA in vd
 | vss | Metal4 | bus in the left channel, tails to the pin | 6.03 mA | 6.5 um |
 | vss | Metal3 | tail rows, to the bus | 1.48 mA | 1.54 um |
 
-s1 and s2 in each tail row carry 0.74 mA, vr carries 10 uA, and the attenuator and degeneration
+s1 and s2 in each tail row carry 0.74 mA, vr carries 13 uA, and the attenuator and degeneration
 tracks carry no DC.
 
 Magic extracts every finger and unit as its own instance, about 1,250 of them. layout/merge.py folds
@@ -224,9 +244,12 @@ schematic's fingered devices.
 
 model/pomflashdriver.va is the Verilog-A view for the flash channel, with the driver's ports in the
 driver's order. It holds the gain of each code, a cubic y = A(k)·(x − c3·x³) ahead of two real
-poles, and outputs at vcmref. The model bench (benches/model.py, run by signoff at every corner)
+poles, and outputs at vcmref. While pd is high its outputs sit at vdd through the output
+resistance. Each input carries the capacitance of its code, fitted from the transistors' input
+admittance at codes 0, 8, 16, 24 and 31. The model bench (benches/model.py, run by signoff at every corner)
 fits it to the transistors of that corner: the gains from an ac run of every code, the poles from
-the code-31 response, and c3 from a slow transfer sweep at code 31 over the input of 500 mVppd out.
+the code-31 response (both taken from the input pins, because the model carries the input load
+itself), and c3 from a slow transfer sweep at code 31 over the input of 500 mVppd out.
 It then runs the 245 MHz hd3 stimulus on both and prints hd3_err_db. The cubic is never fitted to
 the 245 MHz record, so the agreement is a test. pfdmeas/model.py holds the fits, with their tests.
 
@@ -239,9 +262,9 @@ doc/datasheet.rst is the datasheet.
 | cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
 | layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
 | model/ | the Verilog-A model and its make rule |
-| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step), their harness, the model bench and the crossed corners |
-| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling and the model's fits |
-| scripts/ | generators of the headroom, gain budget, gain law, switch sweep, results and crossed-corner tables, the datasheet curves and the model sweep |
+| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step, pd, powerup), their harness, the model bench and the crossed corners |
+| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling, the power-down figures and the model's fits |
+| scripts/ | generators of the headroom, gain budget, gain law, switch sweep, power-down branch, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
 | tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, the planted faults in tests/faults |
