@@ -32,28 +32,25 @@ foreach record 0 31
   let opposite = -amplitude
   alter @vsign[sin] = [ 0.9 $&opposite $&const.tone ]
 
-  * always on
-  alter @vpdset[pwl] = [ 0 0 ]
-  tran $&const.grid $&const.stop 0 $&const.grid
-  let vout = v(outp) - v(outn)
-  let vcm = (v(outp) + v(outn)) / 2 - v(vcmref)
-  let vgcm = v(xdut.xdrv.vgcm)
-  let idd = i(vdriver)
-  let vlow = v(vdd) - (v(outp) + v(outn)) / 2
-  wrdata pd_code{$record}_on.txt vout vcm vgcm idd vlow
-
-  * pd falling at a zero crossing of the tone (0 quarters) and at its crest (1)
-  foreach quarters 0 1
-    let fall = const.hold + $quarters * 0.25 / const.tone
-    let low = fall + const.edge
-    alter @vpdset[pwl] = [ 0 1 $&fall 1 $&low 0 ]
+  * always on (run 0), then pd falling at a zero crossing of the tone (run 1) and at its crest (run 2)
+  foreach run 0 1 2
+    if $run = 0
+      alter @vpdset[pwl] = [ 0 0 ]
+      set name = on
+    else
+      let quarters = $run - 1
+      let fall = const.hold + quarters * 0.25 / const.tone
+      let low = fall + const.edge
+      alter @vpdset[pwl] = [ 0 1 $&fall 1 $&low 0 ]
+      set name = fall$&quarters
+    end
     tran $&const.grid $&const.stop 0 $&const.grid
     let vout = v(outp) - v(outn)
     let vcm = (v(outp) + v(outn)) / 2 - v(vcmref)
     let vgcm = v(xdut.xdrv.vgcm)
     let idd = i(vdriver)
     let vlow = v(vdd) - (v(outp) + v(outn)) / 2
-    wrdata pd_code{$record}_fall{$quarters}.txt vout vcm vgcm idd vlow
+    wrdata pd_code{$record}_{$name}.txt vout vcm vgcm idd vlow
   end
 end
 .endc
