@@ -21,7 +21,6 @@ TOLERANCE_V = 0.5 / 64  # half an LSB of the 5-bit flash
 WAKE_WINDOW_S = 1e-6  # common mode read at the end of this
 AVERAGE_S = 2 / TONE_HZ  # whole tone periods before pd falls
 FULL_SCALE_V = 0.5
-SWING_RANGE = (0.7, 1.3)  # of full scale, or the bench set the wrong input
 COLUMNS = ["time", "vout", "vcm", "vgcm", "idd", "vlow"]
 MIN_ROWS = 2
 TIME_SLACK_S = 1e-15
@@ -81,14 +80,11 @@ def compare(on, down, fall):
     }
 
 
-def always_on(on, name):
+def always_on(on):
+    """Supply current and output swing of the always-on run over the averaging window."""
     start = HOLD_S - AVERAGE_S
     window = (on["time"] >= start) & (on["time"] <= HOLD_S)
-    swing = float(np.ptp(on["vout"][window])) / FULL_SCALE_V
-    if not SWING_RANGE[0] <= swing <= SWING_RANGE[1]:
-        raise MeasurementError(f"{name}: the always-on output swings {swing * FULL_SCALE_V * 1e3:.4g} mVppd, "
-                               f"expected near {FULL_SCALE_V * 1e3:g}")
-    return _mean(on["time"], on["idd"], start, HOLD_S)
+    return _mean(on["time"], on["idd"], start, HOLD_S), float(np.ptp(on["vout"][window]))
 
 
 def _record(folder, code, run_name):
@@ -102,11 +98,12 @@ def measure(folder):
     figures, unsettled = {}, []
     worst = {"idd_pd_ua": 0.0, "idd_pd_pct": 0.0, "keeper_mv": 0.0, "out_pd_mv": 0.0, "cm_wake_mv": 0.0,
              "offset_end_mv": 0.0}
-    active = []
+    active, swings = [], []
     for code in CODES:
         on = _record(folder, code, "on")
-        idd_on = always_on(on, f"pd_code{code}_on")
+        idd_on, swing = always_on(on)
         active.append(idd_on)
+        swings.append(swing)
         wakes = []
         for run_name, fall in FALLS.items():
             found = compare(on, _record(folder, code, run_name), fall + EDGE_S / 2)
@@ -122,6 +119,9 @@ def measure(folder):
         figures[f"wake_code{code}_ns"] = max(wakes) * 1e9
     figures["wake_ns"] = max(figures[f"wake_code{code}_ns"] for code in CODES)
     figures["idd_on_ma"] = min(active) * 1e3
+    # The bench sets the input from the small-signal gain, so a circuit that compresses swings off
+    # full scale. The swing farthest from it is printed, not judged.
+    figures["swing_on_mvppd"] = max(swings, key=lambda swing: abs(swing - FULL_SCALE_V)) * 1e3
     figures.update(worst)
     figures["wake_unsettled"] = len(unsettled)
     if unsettled:

@@ -22,8 +22,8 @@ ERROR_V = 0.1
 TAU_S = 40e-9
 HALF_LSB_V = 0.5 / 64
 CM_WAKE_V = 0.003
-FIGURES = ["wake_code0_ns", "wake_code31_ns", "wake_ns", "idd_on_ma", "idd_pd_ua", "idd_pd_pct", "keeper_mv",
-           "out_pd_mv", "cm_wake_mv", "offset_end_mv", "wake_unsettled"]
+FIGURES = ["wake_code0_ns", "wake_code31_ns", "wake_ns", "idd_on_ma", "swing_on_mvppd", "idd_pd_ua", "idd_pd_pct",
+           "keeper_mv", "out_pd_mv", "cm_wake_mv", "offset_end_mv", "wake_unsettled"]
 
 
 def time_axis():
@@ -79,6 +79,7 @@ def test_known_record(tmp_path):
     # the error is sampled on the record's 1 ns grid; its envelope rides on the tone, so allow a few ns
     assert figures["wake_ns"] == pytest.approx(expected_wake_ns(), abs=3.0)
     assert figures["idd_on_ma"] == pytest.approx(IDD_ON_A * 1e3, rel=1e-6)
+    assert figures["swing_on_mvppd"] == pytest.approx(2 * AMPLITUDE_V * 1e3, rel=1e-3)
     assert figures["idd_pd_ua"] == pytest.approx(IDD_PD_A * 1e6, rel=1e-6)
     assert figures["idd_pd_pct"] == pytest.approx(100 * IDD_PD_A / IDD_ON_A, rel=1e-6)
     assert figures["keeper_mv"] == pytest.approx(KEEPER_V * 1e3, rel=1e-6)
@@ -177,10 +178,12 @@ def test_short_record(tmp_path):
         measure(tmp_path)
 
 
-def test_wrong_input_level(tmp_path):
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+@pytest.mark.parametrize("code", CODES)
+def test_swing_farthest_from_full_scale(tmp_path, scale, code):
     write_records(tmp_path)
     columns = always_on()
-    columns["vout"] = columns["vout"] / 2
-    write_wrdata(tmp_path / "pd_code31_on.txt", columns)
-    with pytest.raises(MeasurementError, match="swings"):
-        measure(tmp_path)
+    columns["vout"] = columns["vout"] * scale
+    write_wrdata(tmp_path / f"pd_code{code}_on.txt", columns)
+    figures = measure(tmp_path)
+    assert figures["swing_on_mvppd"] == pytest.approx(2 * AMPLITUDE_V * scale * 1e3, rel=1e-3)
