@@ -14,11 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 ROW = re.compile(r"^row (\w+), (met|missed) on the \w+: (\S+) [^(]*\((at least|at most) (\S+)\) at ([^;]+)")
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 STATUS = re.compile(r"^exit status (\d+)$")
-EXTRA = {"cm_op": "cm_err_mv"}  # printed figure of a bench that carries only a mismatch row here
+# printed figure of a bench whose rows are all left out here (a mismatch row, or rows stated at
+# named locked corners alone)
+EXTRA = {"cm_op": "cm_err_mv", "powerup": "gate_step_mv"}
 
 
 def read_config(path):
-    """The crossed corners, and the names of the corners and typical-only rows that it includes."""
+    """The crossed corners, and the names of the corners and of the rows stated at named corners."""
     crossed = tomllib.loads(Path(path).read_text())
     locked, typical_only, table = set(), set(), crossed
     while "include" in table:
@@ -67,9 +69,9 @@ def main():
         benches.add(bench)
         if corner in locked:
             sys.exit(f"crossed: {corner} is a locked corner")
-        rows, figures, status = read_log(log)
-        rows = {name: row for name, row in rows.items() if name not in typical_only}
-        if status and not any(row[1] == "missed" for row in rows.values()):
+        judged, figures, status = read_log(log)
+        rows = {name: row for name, row in judged.items() if name not in typical_only}
+        if status and not any(row[1] == "missed" for row in judged.values()):
             broken.append(f"{bench} at {corner} (exit status {status})")
         if not rows and bench not in EXTRA:
             broken.append(f"{bench} at {corner} judged no row")
@@ -101,8 +103,9 @@ def main():
         "Do not edit by hand. Each crossing ran these benches once, without mismatch, on the extracted",
         f"core with schematic leaves: {', '.join(sorted(benches))}. The other benches and the mismatch",
         "runs were not run here. The ac rows sweep -20, 27 and 105 C at each crossing, and each figure",
-        "is the worst of that sweep. An x marks a row that signoff judged missed. Rows that the",
-        "specification states at the typical corner alone are left out.",
+        "is the worst of that sweep. An x marks a row that signoff judged missed. Rows stated at named",
+        "locked corners alone (tt, or tt and ss_cold) are left out, and so are their misses here. The",
+        "powerup bench's step at the gates is listed as its printed figure.",
         "",
         "Crossings",
         "---------",
