@@ -122,16 +122,17 @@ on the extracted core alone, and model_hd3 compares the Verilog-A model with the
 .. include:: results.rst
 
 Every row of the specification is met at every corner and temperature on the extracted core.
-The thinnest margins are the function row, 6.38 dB at ff_hot, and gain_code31, 6.42 dB at ff_hot
-and 105 C. The offset stretch goal is missed (5.74 mV sigma at code 0, input-referred).
+The thinnest margins are the function row, 6.36 dB at ff_hot, and gain_code31, 6.41 dB at ff_hot
+and 105 C. The offset stretch goal is missed (6.94 mV sigma at code 0, input-referred).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
 doc/crossed_corners.rst). Every row of the specification holds there, and so do the every-code
-rows below. gain_code0 is -0.69 dB worst, at ss with 1.26 V and -20 C. The function row keeps
-6.20 dB and code 31 6.25 dB at ff with 1.14 V and 105 C, and HD3 reads -47.9 dBc at code 31 and
--46.2 dBc at code 0 at the same crossing with wcs passives, where the pair has the least drain
-headroom. The least bandwidth of any code there is 1.68 GHz and the slowest step 703 ps.
+rows below and the power-down rows. gain_code0 is -0.69 dB worst, at ss with 1.26 V and -20 C. The
+function row keeps 6.19 dB and code 31 6.24 dB at ff with 1.14 V and 105 C, and HD3 reads
+-47.8 dBc at code 31 and -46.1 dBc at code 0 at the same crossing with wcs passives, where the
+pair has the least drain headroom. The least bandwidth of any code there is 1.68 GHz, the slowest
+step 703 ps and the slowest wake 106 ns.
 
 Other figures
 -------------
@@ -143,7 +144,7 @@ Other figures
      - Value
      - Source
    * - high-pass corner of the input coupling, highest of the 32 codes
-     - 45 to 91 kHz over corners and temperatures, the highest at ff_hot and 105 C (code 31), where the gate resistor is least
+     - 34 to 91 kHz over corners and temperatures, the highest at ff_hot and 105 C (code 31), where the gate resistor is least
      - ac bench (highpass_khz), last whole sign-off run, extracted core
    * - gate time constant at code 0, the longest of any code
      - 2.6 us (ff_hot) to 7.1 us (ss_cold)
@@ -161,10 +162,10 @@ Other figures
      - 0.84 to 0.90 pF
      - cmt bench, as above
    * - area of the drawn core
-     - 57,640 um2 (pfd_core.area_um2), 321 by 179 um
+     - 58,627 um2 (pfd_core.area_um2), 327 by 179 um
      - signoff run of signoff/pfd_core.toml
    * - supply power at tt, full-scale tone at code 31
-     - 7.36 mW
+     - 7.39 mW
      - hd3 bench, last whole sign-off run
    * - gain of every code at tt
      - doc/model_sweep.rst, second table
@@ -214,7 +215,7 @@ codes 0, 16 and 31. The figures below are from the last whole sign-off run on th
      - 0.035 dB
      - ff_hot, 105 C
    * - highest high-pass corner of the 32 codes
-     - 90.9 kHz
+     - 90.8 kHz
      - ff_hot, 105 C, code 31
    * - settling within 7.8 mV after a full-scale step
      - 635 ps
@@ -232,25 +233,25 @@ edge (step bench):
      - Code 16
      - Code 31
    * - tt
-     - 279 ps, 0.7 %
-     - 347 ps, 0.2 %
-     - 283 ps, 1.2 %
+     - 278 ps, 0.7 %
+     - 346 ps, 0.2 %
+     - 284 ps, 1.2 %
    * - ss_cold
-     - 516 ps, 3.6 %
-     - 501 ps, 2.1 %
+     - 518 ps, 3.6 %
+     - 505 ps, 2.1 %
      - 635 ps, 2.8 %
    * - ss_hot
-     - 461 ps, 3.2 %
-     - 251 ps, 1.1 %
-     - 547 ps, 2.1 %
+     - 463 ps, 3.3 %
+     - 250 ps, 1.1 %
+     - 546 ps, 2.1 %
    * - ff_cold
-     - 332 ps, 1.1 %
+     - 331 ps, 1.1 %
      - 396 ps, 0.3 %
-     - 311 ps, 0.4 %
+     - 312 ps, 0.4 %
    * - ff_hot
      - 310 ps, 1.1 %
-     - 399 ps, 0.2 %
-     - 306 ps, 0.4 %
+     - 398 ps, 0.2 %
+     - 307 ps, 0.4 %
 
 The slow corners settle last. There codes 0 and 31 overshoot by 2 to 4 % and return with a time
 constant of a few hundred picoseconds.
