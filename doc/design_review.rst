@@ -206,7 +206,7 @@ corner (0.215 to 0.293 V over the five corners).
 Plan B gives back 0.14 to 0.17 V of pair headroom at ff_hot but does not meet the criterion
 everywhere. The remaining misses are listed in doc/headroom.rst and in signoff/pending
 (headroom-criterion). The pair misses by 52 mV at ff_hot and the tails by 10 mV at the ss_hot
-code-0 trough. HD3 at code 31 stays between -56.5 and -52.8 dBc over the five corners on the
+code-0 trough. HD3 at code 31 stays between -56.4 and -52.9 dBc over the five corners on the
 extracted core, so the miss costs no binding row.
 
 Changes to the plan
