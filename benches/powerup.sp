@@ -21,8 +21,8 @@ xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 
 .control
 * GATE TIME CONSTANT AND CODE-0 GAIN
-* Every attenuator unit conducts in power-down, as at code 0, so the code-0 time constant is
-* the gate's while pd is high.
+* Code 0 hangs every attenuator unit on the gates, so its time constant is the longest of any
+* code, and five of them cover a power-up at any code.
 alter vcode = 0
 ac dec 20 100 1e7
 let gate = db(v(xdut.xdrv.gp) - v(xdut.xdrv.gn))
