@@ -476,7 +476,7 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
     cx = x0 + last * pitch_x
     box(METAL[6], cx + 4.58, gate_y - 0.82, xc + 0.82, gate_y + 0.82)
     box(METAL[6], cx + 4.58, gate_y - 0.82, cx + 6.22, y0 + 3.0)
-    return y0 + len(ATT_ROWS) * pitch_y
+    return y0 + len(ATT_ROWS) * pitch_y, node_rows
 
 
 # POWER-DOWN RETURNS
@@ -491,14 +491,9 @@ def turned(cell, layer, x, y):
     return sorted((trans * b for b in shapes_of(cell, layer)), key=lambda b: (b.bottom, b.left))
 
 
-def returns(x0, y0, suffix, pdb_riser_x, pdb_top):
-    pitch_y = grid(ATT_C_L + 3.6)
+def returns(x0, y0, suffix, lanes, nodes_x, pdb_riser_x, pdb_top):
+    """lanes: bit -> y of its node lane in every row that has it, as attenuator() drew them."""
     columns = max(len(row) for row in ATT_ROWS) + 2
-    lanes = {}  # bit -> y of its node lane in every row that has it
-    for r, row in enumerate(ATT_ROWS):
-        present = sorted({int(bit) for bit in row})
-        for j, bit in enumerate(present):
-            lanes.setdefault(bit, []).append(y0 + r * pitch_y + 6.6 + 0.9 * (j + len(present)))
     vr_y = y0 + 2.1
     first = columns - 2 - len(ATT_ROWS[0])
     track("vr", 3, RETURN_X - 0.6, vr_y, x0 + first * grid(ATT_C_W + 1.8) + 1.0, vr_y + 0.5)
@@ -536,7 +531,7 @@ def returns(x0, y0, suffix, pdb_riser_x, pdb_top):
         lane = min(lanes[k], key=lambda y: abs(y - drain.center().y))
         box(METAL[2], c - 0.15, min(lane - 0.25, drain.bottom - 0.1), c + 0.15, max(lane + 0.25, drain.top + 0.1))
         vias(2, c - 0.095, lane - 0.095, c + 0.095, lane + 0.095)
-        track(f"a{k}{suffix}", 3, c - 0.25, lane - 0.25, -1.45 - 0.9 * k + 0.25, lane + 0.25)
+        track(f"a{k}{suffix}", 3, c - 0.25, lane - 0.25, nodes_x[k] + 0.25, lane + 0.25)
 
     # one pdb track over the gate tabs, and a riser from it to the top lane
     track("pdb", 3, RETURN_X - 0.6, gate_y - 0.25, pdb_riser_x + 0.25, gate_y + 0.25)
@@ -642,11 +637,11 @@ def build():
     nodes_x = [-1.45 - 0.9 * k for k in range(5)]  # between the array and the vdd riser
     assert x_att + 7.0 > nodes_x[0] + 0.5, "node risers must clear the outer dummy's vdd stack"
     for gate_y, mirror_at, suffix in ((y_pair - 0.95, None, "p"), (y_pair - 1.85, middle, "n")):
-        att_top = attenuator(gate_y, x_att, y_att, gp_stack, -LANE_END, -6.6, nodes_x, suffix)
+        att_top, lanes = attenuator(gate_y, x_att, y_att, gp_stack, -LANE_END, -6.6, nodes_x, suffix)
     mirror_at = None
     pdb_top = att_top + 1.0
     for mirror_at, suffix in ((None, "p"), (middle, "n")):
-        returns(x_att, y_att, suffix, -LANE_END - 0.5, pdb_top)
+        returns(x_att, y_att, suffix, lanes, nodes_x, -LANE_END - 0.5, pdb_top)
     mirror_at = None
     centre = (grid(left - 7.3), grid(right + 7.3))  # between the arrays
     vr_x = left - 9.5  # vr riser in the inner dummy column, clear of its vdd stack
