@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .report import run
+from .step import TOLERANCE_V, band_entry
 from .wrdata import MeasurementError, read_columns
 
 # TIMING OF benches/pd.sp
@@ -17,7 +18,6 @@ EDGE_S = 100e-12
 FALLS = {"fall0": HOLD_S, "fall1": HOLD_S + 0.25 / TONE_HZ}  # zero crossing, crest
 
 # LIMITS OF THE MEASUREMENT
-TOLERANCE_V = 0.5 / 64  # half an LSB of the 5-bit flash
 WAKE_WINDOW_S = 1e-6  # common mode read at the end of this
 AVERAGE_S = 2 / TONE_HZ  # whole tone periods before pd falls
 FULL_SCALE_V = 0.5
@@ -51,15 +51,8 @@ def wake(time, error, fall):
     A record that is still outside at its last sample gives its own span after fall, a lower bound.
     """
     after = time > fall
-    outside = np.flatnonzero(after & (np.abs(error) > TOLERANCE_V))
-    if outside.size == 0:
-        return 0.0, True
-    last = outside[-1]
-    if last == len(time) - 1:
-        return float(time[-1] - fall), False
-    target = TOLERANCE_V * np.sign(error[last])
-    fraction = (error[last] - target) / (error[last] - error[last + 1])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - fall), True
+    entry, settled = band_entry(time[after], error[after])
+    return (0.0 if entry is None else entry - fall), settled
 
 
 def compare(on, down, fall):

@@ -37,6 +37,23 @@ def _check_still(time, vout, end):
             f"(moves {distance * 1e3:.3g} mV in its last {tail * 1e12:g} ps)")
 
 
+def band_entry(time, error, tolerance=TOLERANCE_V):
+    """Time after which every sample of error stays within the tolerance, and whether it does.
+
+    The time is interpolated between the last sample outside and the next. It is None when no
+    sample is outside, and the last sample's time, with False, when that sample is outside.
+    """
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if outside.size == 0:
+        return None, True
+    last = outside[-1]
+    if last == len(time) - 1:
+        return float(time[-1]), False
+    target = tolerance * np.sign(error[last])
+    fraction = (error[last] - target) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last])), True
+
+
 def _edge(time, vout, start):
     end = start + HOLD_S
     initial = _level(time, vout, start)
@@ -50,16 +67,9 @@ def _edge(time, vout, start):
     error = vout[window] - final
 
     # SETTLING
-    # The time is interpolated between the last sample outside the tolerance and the next,
-    # which the tail check keeps inside the hold.
-    outside = np.flatnonzero(np.abs(error) > TOLERANCE_V)
-    if outside.size == 0:
-        settle = 0.0
-    else:
-        last = outside[-1]
-        target = TOLERANCE_V * np.sign(error[last])
-        fraction = (error[last] - target) / (error[last] - error[last + 1])
-        settle = times[last] + fraction * (times[last + 1] - times[last]) - start
+    # The tail check keeps the last sample inside the tolerance.
+    entry, _ = band_entry(times, error)
+    settle = 0.0 if entry is None else entry - start
 
     # OVERSHOOT
     excursion = float(np.max(np.sign(step) * error))

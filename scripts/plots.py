@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from headroom import DRIVER, MODELS, ROOT, corners, header  # noqa: E402
 from pfdmeas.cmloop import loop_gain  # noqa: E402
-from pfdmeas.pd import HOLD_S as PD_HOLD_S, TONE_HZ as WAKE_TONE_HZ  # noqa: E402
+from pfdmeas.pd import EDGE_S as PD_EDGE_S, HOLD_S as PD_HOLD_S, TONE_HZ as WAKE_TONE_HZ  # noqa: E402
+from pfdmeas.pd import wake as wake_time  # noqa: E402
 from pfdmeas.step import EDGES_S, HOLD_S, TOLERANCE_V, settling  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -175,7 +176,7 @@ def wake(folder, corner, codes):
                  "let opposite = -amplitude", f"alter @vsigp[sin] = [ 0.9 $&amplitude {WAKE_TONE_HZ:g} ]",
                  f"alter @vsign[sin] = [ 0.9 $&opposite {WAKE_TONE_HZ:g} ]"]
 
-        for run, points in (("on", "0 0"), ("fall", f"0 1 {WAKE_FALL_S:g} 1 {WAKE_FALL_S + 100e-12:g} 0")):
+        for run, points in (("on", "0 0"), ("fall", f"0 1 {WAKE_FALL_S:g} 1 {WAKE_FALL_S + PD_EDGE_S:g} 0")):
             body += [f"alter @vpdset[pwl] = [ {points} ]",
                      f"tran 1e-9 {WAKE_FALL_S + WAKE_RECORD_S:g} {WAKE_FALL_S - WAKE_LEAD_S:g} 1e-9",
                      "let vout = v(outp) - v(outn)", f"wrdata wake_{code}_{run}.txt vout", "destroy all"]
@@ -328,13 +329,13 @@ def main():
                     time = woken[:, 0]
                     shift = (time - WAKE_FALL_S) * 1e6
                     difference = woken[:, 1] - np.interp(time, always[:, 0], always[:, 1])
-                    outside = np.flatnonzero(np.abs(difference) > TOLERANCE_V)
-                    if outside.size == 0 or time[outside[-1]] < WAKE_FALL_S:
+                    after, settled = wake_time(time, difference, WAKE_FALL_S + PD_EDGE_S / 2)
+                    if after == 0.0:
                         settle = "within 7.8 mV throughout"
-                    elif outside[-1] == time.size - 1:
+                    elif not settled:
                         settle = f"outside 7.8 mV at {WAKE_RECORD_S * 1e6:g} us"
                     else:
-                        settle = f"within 7.8 mV after {(time[outside[-1]] - WAKE_FALL_S) * 1e9:.0f} ns"
+                        settle = f"within 7.8 mV after {after * 1e9:.0f} ns"
                     print(f"plots: wake at {name}, code {code} {settle}", file=sys.stderr)
                     label = f"code {code}, {name} ({corner['temp']} C), {settle}"
                     color = f"C{index}"
