@@ -74,10 +74,12 @@ of a full-scale tone.
 
 ## Results
 
-Figures from the whole sign-off run of this circuit in `.ci/run` on a fresh clone of commit a7913a3,
+Figures from the whole sign-off run of this circuit in `.ci/run` on a fresh clone of commit 98546d3,
 beside a read-only copy of the shared documents, with an empty HOME and CI=true (signoff 1.6c,
 `signoff run` of signoff/pfd_core.toml and of signoff/pomflashdriver.toml). It exited 0 in
-1,423 s on 8 cores, 1,377 s of it in the two sign-off runs, and 221 tests passed. Every
+1,490 s on 8 cores, 1,443 s of it in the two sign-off runs, and 221 tests passed. An earlier run
+of a7913a3, before three changes that keep every drawn shape and printed figure, gave the same
+figures. Every
 bench simulates the extracted core (pfd_core, drawn) with the three schematic leaves around it
 (pfd_couple, pfd_cmsense, pfd_bias, which have no layout), so signoff labels these figures "on the
 schematic". model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is
