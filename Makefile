@@ -1,17 +1,20 @@
 CONFIG := signoff/pomflashdriver.toml
 BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step pd powerup model
 CELLS := $(wildcard cells/*.sp)
+DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
+GDS := $(DRAWN:%=build/layout/%.gds)
+LEAF_GDS := $(filter-out build/layout/pfd_core.gds,$(GDS))
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
 .PHONY: all tt test headroom budget extract plots model-sweep results signoff crossed clean
 
 # NETLIST CHECK
-# Every cell and the top level must load and reach an operating point at tt, with the core
+# Every cell and the top level must load and reach an operating point at tt, with every cell
 # drawn and extracted.
 all: build/netlist.ok
 
-build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice
+build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice $(LEAF_GDS)
 	@mkdir -p build
 	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
@@ -102,8 +105,10 @@ crossed: all
 
 signoff: all
 	@status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/pfd_core.toml || status=1; \
+	for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$config" || status=1; \
+	done; \
 	exit $$status
 
 clean:
@@ -112,18 +117,19 @@ clean:
 include model/Makefile.inc
 
 # LAYOUT
-# The PCells of SG13_dev need the KLayout application with the kit on KLAYOUT_PATH.
+# The PCells of SG13_dev need the KLayout application with the kit on KLAYOUT_PATH. One script
+# draws each cell, and doc/layout.png shows the four side by side.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: layout
-layout: build/layout/pfd_core.gds doc/pfd_core_layout.png
+layout: $(GDS) doc/layout.png
 
-build/layout/pfd_core.gds: layout/pfd_core.py cells/pfd_core.sp
+build/layout/%.gds: layout/%.py layout/draw.py cells/%.sp
 	@mkdir -p build/layout
-	$(KLAYOUT) -r layout/pfd_core.py
+	$(KLAYOUT) -r $<
 
-doc/pfd_core_layout.png: layout/plot.py build/layout/pfd_core.gds
+doc/layout.png: layout/plot.py $(GDS)
 	$(KLAYOUT) -r layout/plot.py
 
 # EXTRACTION

@@ -1,18 +1,38 @@
-# Writes doc/pfd_core_layout.png from build/layout/pfd_core.gds.
+# Writes doc/layout.png: the four drawn cells side by side at one scale, from build/layout.
 import os
 
+import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/pfd_core.gds"
-PNG = "doc/pfd_core_layout.png"
+CELLS = [c for c in ["pfd_core", "pfd_couple", "pfd_cmsense", "pfd_bias"] if os.path.exists(f"build/layout/{c}.gds")]
+PNG = "doc/layout.png"
 LAYERS = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+GAP = 20.0
+TEXT = (63, 0)  # TEXT layer of the kit, for the cell names under each cell
+
+sheet = db.Layout()
+top = sheet.create_cell("drawn")
+x = 0.0
+for name in CELLS:
+    part = db.Layout()
+    part.read(f"build/layout/{name}.gds")
+    cell = sheet.create_cell(name)
+    cell.copy_tree(part.cell(name))
+    box = cell.dbbox()
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    top.shapes(sheet.layer(*TEXT)).insert(db.DText(name, x + box.width() / 2, -8.0))
+    x += box.width() + GAP
 
 view = lay.LayoutView()
-view.load_layout(GDS, True)
+index = view.create_layout(True)
+view.cellview(index).layout().assign(sheet)
+view.select_cell(view.cellview(index).layout().cell("drawn").cell_index(), index)
 if os.path.exists(LAYERS):
     view.load_layer_props(LAYERS)
+view.add_missing_layers()
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(PNG, 1000, 560)
+view.set_config("text-visible", "true")
+view.save_image(PNG, 1400, 520)
