@@ -7,6 +7,8 @@ xsense outp outn cmsense vss pfd_cmsense
 xbias iref vbn vgcm vr pd pdb vdd vss pfd_bias
 
 * WIRE LOADS
+* Estimates of the wires between the cells, whose top level is not drawn. The wiring inside each
+* cell comes with its extracted netlist.
 xwoutp outp vss cparasitic c=15f                     ; core to the output pins
 xwoutn outn vss cparasitic c=15f
 xwinp inp vss cparasitic c=10f
@@ -14,7 +16,7 @@ xwinn inn vss cparasitic c=10f
 xwgp gp vss cparasitic c=5f                          ; coupling network to the core
 xwgn gn vss cparasitic c=5f
 xwcms cms vss cparasitic c=5f
-xwvbn vbn vss cparasitic c=20f                        ; tail gate line across the core
+xwvbn vbn vss cparasitic c=20f                        ; bias cell to the core's tail gate line
 xwvgcm vgcm vss cparasitic c=10f
 xwvr vr vss cparasitic c=10f                          ; bias cell to the core
 xwpdb pdb vss cparasitic c=10f
