@@ -4,6 +4,7 @@ CELLS := $(wildcard cells/*.sp)
 DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 LEAF_GDS := $(filter-out build/layout/pfd_core.gds,$(GDS))
+LEAF_NETLISTS := $(LEAF_GDS:build/layout/%.gds=build/extracted/%.spice)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
@@ -77,10 +78,10 @@ doc/switch_sweep.rst: scripts/switch_sweep.py scripts/gainlaw.py scripts/headroo
 
 # DATASHEET CURVES AND MODEL RECORDS
 # matplotlib draws the curves; it is needed here only, not by the sign-off.
-plots: build/extracted/pfd_core_folded.spice
+plots: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
 	$(PYTHON) scripts/plots.py -o doc/plots
 
-model-sweep: build/extracted/pfd_core_folded.spice
+model-sweep: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
 	$(PYTHON) scripts/model_sweep.py -o doc/model_sweep.rst --plot doc/plots/hd3_swing.png
 
 results:
@@ -134,8 +135,13 @@ doc/layout.png: layout/plot.py $(GDS)
 
 # EXTRACTION
 # Magic's netlist from signoff, with its repeated fingers and units folded into m, which the
-# sign-off configurations simulate in place of the schematic of pfd_core.
-extract: build/extracted/pfd_core_folded.spice
+# sign-off configurations simulate in place of the schematic of pfd_core. The leaves' netlists
+# are signoff's own, as the driver's configuration simulates them, for the plots and the model
+# sweep.
+extract: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
+
+$(LEAF_NETLISTS): build/extracted/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $* > build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
 
 build/extracted/pfd_core_folded.spice: layout/merge.py build/layout/pfd_core.gds
 	signoff extract signoff/pfd_core.toml pfd_core -D folded= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }

@@ -10,8 +10,8 @@ on the gates the lower the code, so the gain rises with the code from -0.9 to -2
 at code 31 over the corners, in steps of 0.21 to 0.39 dB. A common-mode loop holds the outputs on
 the 0.65 V reference at every code, swing and temperature. The inputs are AC-coupled and the gates are biased from a
 replica of the pair. A power-down pin turns the driver off to a few tens of microamperes, and it
-wakes within about 0.1 us. The core is drawn and every figure of the transistors below comes from
-its extracted netlist.
+wakes within about 0.1 us. Every cell is drawn, and every figure of the transistors below comes
+from the extracted netlists of all four.
 
 Block diagram
 -------------
@@ -26,7 +26,7 @@ Block diagram
                       Mt1            Mt2 ◄── tail line from iref
                       vss            vss
 
-       inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn     vgcm from the replica bias (pfd_bias)
+       inp ─┤├─ gp ─463k─┬─463k─ gn ─┤├─ inn     vgcm from the replica bias (pfd_bias)
        gp ─┤├─ PMOS to vr while the bit is low, 2^k units of 123 fF for bit k, the same on gn
        each switch node ─ long PMOS to vr while pd is high
        outp ─19k─┬─19k─ outn   cms ─► error amplifier ◄─ vcmref ─► vcmfb (4.7 pF to vdd)
@@ -36,19 +36,23 @@ Block diagram
 
    * - Cell
      - Contents
-     - View
+     - Drawn size
    * - pfd_core
      - pair, tails, degeneration array, input attenuator with its power-down returns, loads, injection PMOS, error amplifier, Cc
-     - drawn, extracted
+     - 327 x 179 um, 58,627 um2
    * - pfd_couple
-     - 6.2 pF coupling MIMs and 390 k rhigh gate resistors
-     - schematic
+     - 6.2 pF coupling MIMs and 463 k (tt) rhigh gate resistors
+     - 132 x 152 um, 20,108 um2
    * - pfd_cmsense
      - two 19.4 k rppd sense resistors
-     - schematic
+     - 5.2 x 40 um, 208 um2
    * - pfd_bias
      - reference mirror, replica gate bias, keeper, attenuator return sink and power-down switches
-     - schematic
+     - 43 x 30 um, 1,272 um2
+
+The sizes are the bounding boxes of the drawn cells, and the areas signoff's CELL.area_um2,
+AREA_RUN. The top level only joins the four cells and is not drawn. The wires between the cells
+are estimated as capacitors in the top level's netlist.
 
 Ports
 -----
@@ -115,15 +119,21 @@ Specification rows
 
 Every row of the specification at every corner is in doc/results.rst, generated from the last
 whole sign-off run (``make signoff``, then ``make results``). The rows of the models configuration
-simulate the extracted core with the three schematic leaves around it, which signoff labels "on
-the schematic" because the leaves have no layout. core_bandwidth is the analog configuration's row
-on the extracted core alone, and model_hd3 compares the Verilog-A model with the extracted core.
+simulate the extracted netlists of the core and the three leaves. core_bandwidth is the core's
+analog configuration's row on the extracted core alone, and model_hd3 compares the Verilog-A model
+with the extracted driver. Each leaf has an analog configuration with one own row on that cell
+alone, in the last three tables.
 
 .. include:: results.rst
 
-Every row of the specification is met at every corner and temperature on the extracted core.
-The thinnest margins are the function row, 6.36 dB at ff_hot, and gain_code31, 6.41 dB at ff_hot
-and 105 C. The offset stretch goal is missed (6.94 mV sigma at code 0, input-referred).
+Every row of the specification is met at every corner and temperature on the extracted cells.
+The thinnest margins are the function row, 6.34 dB at ff_hot, and gain_code31, 6.39 dB at ff_hot
+and 105 C. The offset stretch goal is missed (5.16 mV sigma at code 0, input-referred). The
+leaves' own rows hold with room: the coupling loses at most 1.55 dB at 1 GHz into the code-31
+gate load (ff_cold, against 1.65 dB), cms lies within 0.0001 mV of the outputs' mean, and the
+drawn bias cell's vbn and vgcm within 0.001 mV of its schematic's. Drawing the leaves cost the
+code-31 bandwidth 2 % and the code-31 gain 0.017 dB, through the coupling cell's wiring on the
+gates (doc/failures.rst).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
@@ -365,9 +375,12 @@ own and not a prediction of the transistors.
 
 .. image:: plots/cmloop.png
 
-.. image:: pfd_core_layout.png
+.. image:: layout.png
 
-The layout of pfd_core (layout/pfd_core.py). From the bottom: the degeneration row with a dummy at
-each end, four interdigitated tail rows, and the common-centroid pair row with the two mirrored
+The four drawn cells at one scale, from the left: pfd_core, pfd_couple, pfd_cmsense and pfd_bias
+(layout/plot.py, ``make layout``). In the core, from the bottom: the degeneration row with a dummy
+at each end, four interdigitated tail rows, and the common-centroid pair row with the two mirrored
 attenuator arrays beside it. Above the pair are the loads and the injection row, and above those
-the compensation capacitor with the error amplifier beside it.
+the compensation capacitor with the error amplifier beside it. pfd_couple is mirrored about the
+column of its gate resistors, with the two coupling MIMs beside it. pfd_bias holds the NMOS mirror
+row at the bottom, the replica, keeper and switch row above it and the PMOS feed row at the top.

@@ -478,3 +478,26 @@ about.
 
 The same charge moves whenever a lower code turns switches on in normal operation, which no bench
 measures yet. The row stays open (signoff/pending).
+
+Rows that moved when the leaves were drawn
+------------------------------------------
+
+With pfd_couple, pfd_cmsense and pfd_bias simulated from their extraction, the whole sign-off
+moved the code-31 bandwidth from 2.054 to 2.015 GHz (ff_cold, -20 C), the least bandwidth of any
+code from 1.736 to 1.705 GHz (ff_hot, -20 C) and the code-31 gain by -0.017 dB (function 6.344 dB
+at ff_hot). Every row still holds. An ac run at tt with only pfd_couple extracted gave 2.067 GHz
+against 2.105 GHz with every leaf on its schematic and 2.066 GHz with all three extracted, and the
+same code-31 gain as the full run (7.190 dB against 7.206 dB), so the coupling cell's wiring is the
+cause. Its extracted netlist puts 8.4 fF from each gate to vss and 2.1 fF between the gates, which
+adds about 13 fF to the 1.0 pF of each gate at code 31. Behind the 6.2 pF MIM that takes 0.015 dB
+off the divider, as measured, and lowers the gate pole a little. The bottom plates' 35 fF sit on
+the inputs as drawn and cost nothing against 50 ohm.
+
+The mismatch rows moved too, because the extracted leaves bring their own devices into every
+sample's draw, finger by finger in pfd_bias. With the same seeds, the 30 input offsets at code 0
+correlate at -0.23 with the previous run's, so they are a fresh set of draws. Their sigma read
+5.16 mV against 6.94 mV before (the stretch goal of 4 mV is still missed), and the largest
+common-mode error of 20 samples 7.90 against 6.53 mV (mean 3.49 against 3.06 mV, per-sample
+correlation 0.55), well inside the 20 mV limit. The nominal common-mode error is unchanged at
+6.90 mV (ss_hot). The figures are from the local `make signoff` run of the commit that drew the
+leaves and from the CI run named in the README before it.

@@ -1,14 +1,14 @@
-# Writes doc/layout.png: the four drawn cells side by side at one scale, from build/layout.
+# Writes doc/layout.png from build/layout: the four drawn cells side by side at one scale, in the
+# order of CELLS from the left, their bottoms aligned.
 import os
 
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = [c for c in ["pfd_core", "pfd_couple", "pfd_cmsense", "pfd_bias"] if os.path.exists(f"build/layout/{c}.gds")]
+CELLS = ["pfd_core", "pfd_couple", "pfd_cmsense", "pfd_bias"]
 PNG = "doc/layout.png"
 LAYERS = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 GAP = 20.0
-TEXT = (63, 0)  # TEXT layer of the kit, for the cell names under each cell
 
 sheet = db.Layout()
 top = sheet.create_cell("drawn")
@@ -20,7 +20,6 @@ for name in CELLS:
     cell.copy_tree(part.cell(name))
     box = cell.dbbox()
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-    top.shapes(sheet.layer(*TEXT)).insert(db.DText(name, x + box.width() / 2, -8.0))
     x += box.width() + GAP
 
 view = lay.LayoutView()
@@ -34,5 +33,4 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.save_image(PNG, 1400, 520)

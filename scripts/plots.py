@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves of the driver with its extracted core, from plain ngspice runs at every corner."""
+"""Datasheet curves of the driver with its extracted cells, from plain ngspice runs at every corner."""
 
 import argparse
 import os
@@ -24,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 EXTRACTED = ROOT / "build/extracted/pfd_core_folded.spice"
 LEAVES = ["pfd_couple", "pfd_cmsense", "pfd_bias"]
+EXTRACTED_LEAVES = [ROOT / f"build/extracted/{cell}.spice" for cell in LEAVES]
 OPEN_LOOP = [
     f".include {ROOT}/benches/harness.inc",
     "vsigp sigp 0 0.9",
@@ -53,13 +54,13 @@ SHOWN_SPAN_S = 1.5e-9
 BANDWIDTH_LIMIT_HZ = 1.5e9
 LOW_FREQUENCY_LIMIT_DB = -0.1
 PLOTS = ["gain_code", "common_mode", "response", "cmloop", "bandwidth_code", "step", "lowfreq", "wake"]
-CORE = "extracted core"
+CORE = "extracted cells"
 
 
 def extracted_header(corner):
-    """The corner's models with the extracted core in place of the schematic of pfd_core."""
+    """The corner's models with the extracted netlist of every cell in place of its schematic."""
     lines = [line for line in header(corner) if "/cells/" not in line]
-    lines += [f".include {EXTRACTED}"] + [f".include {ROOT}/cells/{cell}.sp" for cell in LEAVES]
+    lines += [f".include {EXTRACTED}"] + [f".include {path}" for path in EXTRACTED_LEAVES]
     return lines + [f".include {ROOT}/cells/pomflashdriver.sp"]
 
 
@@ -190,16 +191,18 @@ def main():
     parser.add_argument("-o", "--output", default="doc/plots")
     parser.add_argument("--only", action="append", choices=PLOTS, help="draw only these plots")
     parser.add_argument("--schematic-core", action="store_true",
-                        help="use the schematic of pfd_core while the extracted core lags behind it")
+                        help="use the schematic of every cell while the extracted netlists lag behind them")
     arguments = parser.parse_args()
     global CORE
     if arguments.schematic_core:
         CORE = "schematic core"
-    elif not EXTRACTED.exists():
-        sys.exit(f"plots: {EXTRACTED} is missing; run make extract first")
-    elif ports(EXTRACTED, "pfd_core") != ports(ROOT / "cells/pfd_core.sp", "pfd_core"):
-        sys.exit(f"plots: the ports of pfd_core in {EXTRACTED} differ from cells/pfd_core.sp; "
-                 "run make extract, or pass --schematic-core")
+    else:
+        for cell, path in zip(["pfd_core"] + LEAVES, [EXTRACTED] + EXTRACTED_LEAVES):
+            if not path.exists():
+                sys.exit(f"plots: {path} is missing; run make extract first")
+            if ports(path, cell) != ports(ROOT / f"cells/{cell}.sp", cell):
+                sys.exit(f"plots: the ports of {cell} in {path} differ from cells/{cell}.sp; "
+                         "run make extract, or pass --schematic-core")
     drawn = set(arguments.only or PLOTS)
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)

@@ -12,19 +12,28 @@ from rst import simple_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {
-    "pomflashdriver": "extracted core, schematic leaves",
+    "pomflashdriver": "extracted cells",
     "pfd_core": "extracted core",
+    "pfd_couple": "extracted cell",
+    "pfd_cmsense": "extracted cell",
+    "pfd_bias": "extracted cell",
 }
-SOURCE = {"model_hd3": "model against extracted core"}
+SOURCE = {"model_hd3": "model against extracted cells"}
 
 
-def limits(name):
-    table = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
-    return table["spec"], [corner["name"] for corner in table["corner"]]
-
-
-def own_rows(name):
-    return tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text()).get("spec", [])
+def rows(name):
+    """The included rows (locked, or none for a leaf), the configuration's own, and the corners."""
+    table = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    included, corners = [], []
+    paths = table.get("include", [])
+    for path in [paths] if isinstance(paths, str) else paths:
+        part = tomllib.loads((ROOT / path).read_text())
+        included += part.get("spec", [])
+        corners += [corner["name"] for corner in part.get("corner", [])]
+    corners += [corner["name"] for corner in table.get("corner", [])]
+    if not corners:
+        sys.exit(f"results: signoff/{name}.toml names no corner")
+    return included, table.get("spec", []), corners
 
 
 def worst(row, values):
@@ -70,8 +79,7 @@ def main():
     arguments = parser.parse_args()
     lines = []
     for name, netlist in CONFIGS.items():
-        locked, corner_names = limits(name)
-        own = own_rows(name)
+        locked, own, corner_names = rows(name)
         values = read_values(name)
         for title, specs in ((name, locked), (f"{name}, own targets", own)):
             if specs:

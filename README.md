@@ -34,7 +34,7 @@ attenuator load, while code 0, where the tails' capacitance already lowers the z
                   Mt1          Mt2  ◄── gate line from the iref mirror
                   vss          vss
 
-   inp ─┤├─ gp ─390k─┬─390k─ gn ─┤├─ inn      (vgcm from the replica bias)
+   inp ─┤├─ gp ─463k─┬─463k─ gn ─┤├─ inn      (vgcm from the replica bias)
                     vgcm
    gp ─┤├─ a ─ PMOS to vr (on while its bit is low), 2^k units for bit k, the same on gn
    a ─ long PMOS to vr while pd is high, one for each bit node
@@ -178,15 +178,15 @@ corner and the low-frequency response.
 
 ## Use
 
-The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen, the
-IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and `signoff`.
-matplotlib is needed only by `make plots` and `make model-sweep`. The project needs
-`signoff`: it runs every bench at every corner on the extracted core, checks the layout's DRC and
-LVS, and judges each figure against the locked limits. Only a last
+The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen,
+xschem, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and
+`signoff`. matplotlib is needed only by `make plots` and `make model-sweep`. The project needs
+`signoff`: it runs every bench at every corner on the extracted cells, checks each layout's DRC
+and LVS, and judges each figure against the locked limits. Only a last
 line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and SIGNOFF FAIL means that something failed that is not.
 
-Run the driver's benches at tt, which draws and extracts the core first:
+Run the driver's benches at tt, which draws every cell and extracts the core first:
 
     make tt
 
@@ -197,9 +197,9 @@ Pass the tests of the measurement and netlist code:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws pfd_core (build/layout/pfd_core.gds) and its picture, doc/pfd_core_layout.png |
+| `make layout` | draws the four cells (build/layout/CELL.gds) and their picture, doc/layout.png |
 | `make extract` | extracts the drawn core through signoff and folds its repeated fingers (build/extracted/) |
-| `make signoff` | the whole sign-off of both configurations |
+| `make signoff` | the whole sign-off of every configuration in signoff/ |
 | `make headroom` | the headroom tables in doc/ |
 | `make budget` | the gain budget table, doc/gain_budget.rst, and the gain law of every code at every corner and temperature, doc/gain_law.rst (also `make gain-law`) |
 | `make switch-sweep` | bandwidth, code 0 and response shape against the attenuator switch width, outside CI (doc/switch_sweep.rst) |
@@ -213,9 +213,34 @@ Pass the tests of the measurement and netlist code:
 `.ci/run` installs what it needs, builds, runs the tests and the whole sign-off, and prints
 signoff/pending and the sign-off wall time.
 
+xschem/pomflashdriver.sym is the driver's symbol for a channel schematic. Its pins follow the
+SPICE order, and its netlist line calls the hand-written subcircuit, whose five cell files it
+includes from cells/. xschem/pomflashdriver_tb.sch places it with the harness's loads (50 ohm
+sources, the wiring and the flash's 200 fF on each output), the kit's models and an operating
+point and ac run at code 31. Run xschem in xschem/ (its xschemrc finds the symbol there), and
+ngspice beside the kit's .spiceinit. tests/test_symbol.py netlists the testbench with xschem in
+batch mode, compares the driver's instance line with the SPICE order, catches a symbol whose
+outputs are declared the other way round (tests/faults/symbol_swapped_outputs.patch), and runs
+the testbench's operating point, where both outputs sit within 20 mV of vcmref.
+
 ## Layout
 
-pfd_core is drawn by layout/pfd_core.py from the kit's PCells. The degeneration units stand in one
+Every cell is drawn by its own KLayout script in layout/ from the kit's PCells, and
+layout/draw.py holds the primitives that the four scripts share (boxes, via arrays, stacks,
+tracks and risers, pins, PCell placement and the transistor rows). The top level, which only
+joins the four cells, is not drawn, so the wires between the cells are estimated as capacitors in
+cells/pomflashdriver.sp.
+
+| Cell | Script | Size | Area |
+|---|---|---|---|
+| pfd_core | layout/pfd_core.py | 327 x 179 um | 58,627 um2 |
+| pfd_couple | layout/pfd_couple.py | 132 x 152 um | 20,108 um2 |
+| pfd_cmsense | layout/pfd_cmsense.py | 5.2 x 40 um | 208 um2 |
+| pfd_bias | layout/pfd_bias.py | 43 x 30 um | 1,272 um2 |
+
+The areas are signoff's CELL.area_um2 of each cell's bounding box, AREA_RUN.
+
+In pfd_core the degeneration units stand in one
 mirrored row of 49 columns with a dummy at each end, the tails in four interdigitated rows with
 dummies, the pair as a common-centroid row with dummies, and the loads side by side above it with
 the injection row. The input attenuator is two arrays of five rows beside the pair, the gp array on
@@ -226,9 +251,25 @@ sit above the injection row. The attenuator's return vr is an rppd standing unde
 MIM beside Cc, and a 3 um link on Metal3 and Metal4 joins the two arrays' vr. Its sink is in the
 bias cell. The power-down returns, five long PMOS for each array, stand in the channels past the
 arrays' outer ends with a tap at each end, and pdb reaches them on a lane over the arrays' top
-rows. The core is 327 by 179 um (58,627 um2). The input coupling network
-(pfd_couple), the sense resistors and the bias stay schematic leaves. signoff/pfd_core.toml checks
-DRC and LVS and simulates the core's one row on the extracted netlist.
+rows.
+
+pfd_couple is mirrored about a column of its four gate resistors (a dummy at each end), with
+vgcm at their common lower end. The two coupling MIMs stand on either side with their bottom
+plates (Metal5) on the inputs, so that the plates' 35 fF to the substrate loads the 50 ohm source
+and not the gates, and each gate reaches its MIM's top plate over a short tab. pfd_cmsense is the
+two sense resistors side by side between two dummies, with cms on the axis. In pfd_bias the
+reference diode and the tails' mirror device are interdigitated with 5 um fingers at 1 um (the
+tails' finger), the small copies for the keeper and the vr sink at the centre and a dummy at each
+end. The PMOS feed and the keeper's feed form a second row in the same way, and the replica and
+keeper devices, the power-down switches and the inverter stand in a row between them, the
+replica beside its resistor and the keeper's resistor in a lane of its own.
+
+signoff/pfd_core.toml, signoff/pfd_couple.toml, signoff/pfd_cmsense.toml and
+signoff/pfd_bias.toml check DRC, LVS and capacitance extraction of each cell and judge one row on
+that cell alone: the code-31 bandwidth of the core, the gate loss at 1 GHz of the coupling into
+the code-31 gate load, the common-mode error at cms with the outputs 125 mV a side apart
+(static and as a 1.5 GHz tone), and vbn and vgcm of the drawn bias cell against its schematic
+with pd low and high.
 
 Every track that carries more than 1 mA is held to half of the average current density that the
 kit's technology LEF gives its metal, that is 1 mA per um of Metal2 to Metal5, 0.5 mA per um of
@@ -254,13 +295,15 @@ device, 1.86 mA in each load, 1.11 mA in each injection device and 6.03 mA in vd
 s1 and s2 in each tail row carry 0.74 mA, vr carries 13 uA, and the attenuator and degeneration
 tracks carry no DC.
 
-Magic extracts every finger and unit as its own instance, about 1,250 of them. layout/merge.py folds
-instances with the same nodes and parameters into one with m, which the kit's models multiply, so
-the folded netlist is the same circuit and simulates about six times faster. Both configurations
-simulate it (the `extracted` key). The kit draws the mismatch of an m group once, as it does for the
-schematic's fingered devices.
+Magic extracts every finger and unit of the core as its own instance, about 1,250 of them.
+layout/merge.py folds instances with the same nodes and parameters into one with m, which the
+kit's models multiply, so the folded netlist is the same circuit and simulates about six times
+faster. The core's configuration and the driver's simulate it (the `extracted` key). The kit draws
+the mismatch of an m group once, as it does for the schematic's fingered devices. The three leaves
+are small, and the driver's configuration simulates signoff's own extraction of each, finger by
+finger.
 
-![pfd_core](doc/pfd_core_layout.png)
+![The four drawn cells, from the left: pfd_core, pfd_couple, pfd_cmsense and pfd_bias](doc/layout.png)
 
 ## Model
 
@@ -282,11 +325,12 @@ doc/datasheet.rst is the datasheet.
 | Folder | Contents |
 |---|---|
 | cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
-| layout/ | the layout script of pfd_core, its picture and the fold of the extracted netlist |
+| layout/ | the layout script of each cell, their shared primitives, the picture script and the fold of the core's extracted netlist |
 | model/ | the Verilog-A model and its make rule |
 | benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step, pd, powerup), their harness, the model bench and the crossed corners |
 | pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling, the power-down figures and the model's fits |
 | scripts/ | generators of the headroom, gain budget, gain law, switch sweep, power-down branch, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
-| tests/ | tests of pfdmeas and the netlist fold; inputs written here are in tests/cases, the planted faults in tests/faults |
+| tests/ | tests of pfdmeas, the netlist fold and the symbol; inputs written here are in tests/cases, the planted faults in tests/faults |
+| xschem/ | the driver's symbol, a testbench schematic with the harness's loads, and its xschemrc |
