@@ -59,6 +59,10 @@ Ports
 
 SPICE order: ``inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss``.
 
+The xschem symbol xschem/pomflashdriver.sym has its pins in this order and calls the subcircuit
+pomflashdriver from cells/. xschem/pomflashdriver_tb.sch places it with the loads of the
+characterisation harness.
+
 .. list-table::
    :header-rows: 1
 
@@ -137,12 +141,12 @@ gates (doc/failures.rst).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
-doc/crossed_corners.rst). Every row of the specification holds there, and so do the every-code
-rows below and the power-down rows. gain_code0 is -0.69 dB worst, at ss with 1.26 V and -20 C. The
-function row keeps 6.19 dB and code 31 6.24 dB at ff with 1.14 V and 105 C, and HD3 reads
--47.8 dBc at code 31 and -46.1 dBc at code 0 at the same crossing with wcs passives, where the
-pair has the least drain headroom. The least bandwidth of any code there is 1.68 GHz, the slowest
-step 703 ps and the slowest wake 106 ns.
+doc/crossed_corners.rst), on the extracted cells. Every row of the specification holds there, and
+so do the every-code rows below and the power-down rows. gain_code0 is -0.70 dB worst, at ss with
+1.26 V and -20 C. The function row keeps 6.17 dB and code 31 6.22 dB at ff with 1.14 V and 105 C,
+and HD3 reads -47.8 dBc at code 31 and -46.1 dBc at code 0 at the same crossing with wcs
+passives, where the pair has the least drain headroom. The least bandwidth of any code there is
+1.65 GHz, the slowest step 701 ps and the slowest wake 106 ns.
 
 Other figures
 -------------
@@ -154,37 +158,37 @@ Other figures
      - Value
      - Source
    * - high-pass corner of the input coupling, highest of the 32 codes
-     - 34 to 91 kHz over corners and temperatures, the highest at ff_hot and 105 C (code 31), where the gate resistor is least
-     - ac bench (highpass_khz), last whole sign-off run, extracted core
+     - 34 to 90 kHz over corners and temperatures, the highest at ff_hot and 105 C (code 31), where the gate resistor is least
+     - ac bench (highpass_khz), last whole sign-off run, extracted cells
    * - gate time constant at code 0, the longest of any code
-     - 2.6 us (ff_hot) to 7.1 us (ss_cold)
+     - 2.7 us (ff_hot) to 7.2 us (ss_cold)
      - startup bench (gate_tau_us), last whole sign-off run
    * - input common mode to output common mode at 245 MHz, worst of codes 0 and 31
-     - -1.4 to +1.8 dB
-     - cmt bench, signoff sim at each corner, extracted core
+     - -1.4 to +1.7 dB
+     - cmt bench, signoff sim at each corner, extracted cells
    * - supply to output common mode at 245 MHz, worst of codes 0 and 31
-     - -1.1 to -0.9 dB
+     - -1.2 to -1.1 dB
      - cmt bench, as above
    * - input capacitance at inp, 245 MHz, code 0
-     - 2.26 to 2.65 pF
-     - cmt bench, as above (the coupling MIM's bottom plate is not in the schematic of pfd_couple)
+     - 2.30 to 2.69 pF
+     - cmt bench, as above, with the coupling MIM's bottom plate (35 fF) on the input as drawn
    * - input capacitance at inp, 245 MHz, code 31
-     - 0.84 to 0.90 pF
+     - 0.89 to 0.95 pF
      - cmt bench, as above
-   * - area of the drawn core
-     - 58,627 um2 (pfd_core.area_um2), 327 by 179 um
-     - signoff run of signoff/pfd_core.toml
+   * - area of the drawn cells
+     - 80,215 um2 together (core 58,627, pfd_couple 20,108, pfd_cmsense 208, pfd_bias 1,272)
+     - CELL.area_um2 of each configuration's signoff run
    * - supply power at tt, full-scale tone at code 31
      - 7.39 mW
      - hd3 bench, last whole sign-off run
    * - gain of every code at tt
      - doc/model_sweep.rst, second table
-     - ac runs of the extracted core at tt (make model-sweep)
+     - ac runs of the extracted cells at tt (make model-sweep)
 
 The input capacitance grows as the code falls, because the attenuator hangs up to 31 units of
 123 fF on each gate behind the 6.2 pF coupling capacitor, so the track-and-hold must drive up to
-2.65 pF at code 0. The degeneration array gives the codes different lead to make up for it, and
-every code keeps at least 1.74 GHz (below).
+2.69 pF at code 0. The degeneration array gives the codes different lead to make up for it, and
+every code keeps at least 1.71 GHz (below).
 
 The track-and-hold must keep its common-mode ripple near 245 MHz below what the flash tolerates,
 because the split tails give no common-mode rejection of their own and that ripple reaches the
@@ -193,15 +197,15 @@ output common mode at about 0 dB.
 Curves
 ------
 
-All curves come from ngspice runs of the whole driver with the extracted core (``make plots``),
+All curves come from ngspice runs of the whole driver with the extracted cells (``make plots``),
 and the HD3 curve from the Verilog-A model fitted at tt (``make model-sweep``).
 
 .. image:: plots/gain_code.png
 
 .. image:: plots/response.png
 
-No code rises more than 0.44 dB above its 10 MHz gain up to 2 GHz, and none moves more than
-0.14 dB at 245 MHz (ss_cold and 105 C, ac bench in the last whole sign-off run). The rise at the
+No code rises more than 0.41 dB above its 10 MHz gain up to 2 GHz, and none moves more than
+0.13 dB at 245 MHz (ss_cold and 105 C, ac bench in the last whole sign-off run). The rise at the
 low codes comes from the attenuator switches' RC, which lets the attenuation fade at high
 frequency when the switches are weakest.
 
@@ -210,7 +214,7 @@ Every code
 
 The specification states bandwidth, distortion and noise at code 31, but the flash sees every
 code, so the ac bench sweeps each of the 32 codes from 10 kHz to 10 GHz and the step bench drives
-codes 0, 16 and 31. The figures below are from the last whole sign-off run on the extracted core.
+codes 0, 16 and 31. The figures below are from the last whole sign-off run on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +223,16 @@ codes 0, 16 and 31. The figures below are from the last whole sign-off run on th
      - Worst
      - Where
    * - least -3 dB bandwidth of the 32 codes
-     - 1.74 GHz
+     - 1.71 GHz
      - ff_hot, -20 C, code 15
    * - largest departure of a code's 1 MHz gain from its 10 MHz gain
      - 0.035 dB
      - ff_hot, 105 C
    * - highest high-pass corner of the 32 codes
-     - 90.8 kHz
+     - 90.5 kHz
      - ff_hot, 105 C, code 31
    * - settling within 7.8 mV after a full-scale step
-     - 635 ps
+     - 637 ps
      - ss_cold, code 31
 
 Settling time of a full-scale output step (500 mV differential, 30 ps edges from the 50 ohm
@@ -243,25 +247,25 @@ edge (step bench):
      - Code 16
      - Code 31
    * - tt
-     - 278 ps, 0.7 %
-     - 346 ps, 0.2 %
-     - 284 ps, 1.2 %
+     - 288 ps, 0.7 %
+     - 355 ps, 0.2 %
+     - 289 ps, 1.2 %
    * - ss_cold
-     - 518 ps, 3.6 %
-     - 505 ps, 2.1 %
-     - 635 ps, 2.8 %
+     - 507 ps, 3.4 %
+     - 494 ps, 2.0 %
+     - 637 ps, 2.7 %
    * - ss_hot
-     - 463 ps, 3.3 %
-     - 250 ps, 1.1 %
+     - 452 ps, 3.0 %
+     - 255 ps, 1.0 %
      - 546 ps, 2.1 %
    * - ff_cold
-     - 331 ps, 1.1 %
-     - 396 ps, 0.3 %
-     - 312 ps, 0.4 %
+     - 339 ps, 1.1 %
+     - 404 ps, 0.3 %
+     - 318 ps, 0.4 %
    * - ff_hot
-     - 310 ps, 1.1 %
-     - 398 ps, 0.2 %
-     - 307 ps, 0.4 %
+     - 318 ps, 1.1 %
+     - 407 ps, 0.2 %
+     - 313 ps, 0.4 %
 
 The slow corners settle last. There codes 0 and 31 overshoot by 2 to 4 % and return with a time
 constant of a few hundred picoseconds.
@@ -293,8 +297,8 @@ within about 0.1 us, and the gates need no time to settle.
 The wake time is the time after pd falls beyond which every sample of v(outp) - v(outn) stays
 within 7.8 mV (half an LSB of the flash) of the same record with pd held low. It is taken with a
 coherent full-scale 10 MHz tone running through the whole record and pd falling once at a zero
-crossing and once at the crest. The figures below are from signoff sim runs of the pd and powerup
-benches at each corner on the extracted core.
+crossing and once at the crest. The figures below are from the pd and startup benches of the last
+whole sign-off run on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +322,11 @@ benches at each corner on the extracted core.
      - 105 / 105 ns
      - 3.9 mV
      - 4.7 mV
-     - 7.1 us
+     - 7.2 us
      - 36 us
    * - ss_hot
      - 41.4 uA, 0.70 %
-     - 104 / 105 ns
+     - 105 / 105 ns
      - 6.8 mV
      - 4.0 mV
      - 3.2 us
@@ -336,10 +340,10 @@ benches at each corner on the extracted core.
      - 30 us
    * - ff_hot
      - 102 uA, 1.60 %
-     - 85 / 90 ns
+     - 85 / 91 ns
      - 4.8 mV
      - 0.2 mV
-     - 2.6 us
+     - 2.7 us
      - 13 us
 
 The supply current excludes the reference and includes leakage, and is taken from the transient.
@@ -355,16 +359,16 @@ Power-up sequence:
 
 Without the returns, the first lower code after a power-up at code 31 moved the gates' common mode
 by 0.1 to 0.2 V for several gate time constants. With them, a change from code 31 to 0 dips the
-gates' common mode by 19 to 27 mV for a few nanoseconds, as the switches that turn on draw their
-channel charge, and 0.5 us later they are within 0.7 to 6 mV of their level before the change
-(powerup bench, at each corner). The own target of 10 mV for the dip is missed and listed in
-signoff/pending. The gain at code 0 read from a 2 MHz tone two gate time constants later is within
-0.08 dB of its ac value.
+gates' common mode by 22.6 mV at tt and 18.9 mV at ss_cold for a few nanoseconds, as the switches
+that turn on draw their channel charge, and 0.5 us later they are within 3.0 and 0.7 mV of their
+level before the change (powerup bench in the last whole sign-off run). The own target of 10 mV
+for the dip is missed and listed in signoff/pending. The gain at code 0 read from a 2 MHz tone two
+gate time constants later is within 0.05 dB of its ac value.
 
 .. image:: plots/wake.png
 
 At code 31 and code 0 the output follows the always-on record within 0.1 us of pd's fall (tt and
-ss_cold, extracted core, ``make plots``).
+ss_cold, extracted cells, ``make plots``).
 
 .. image:: plots/hd3_swing.png
 

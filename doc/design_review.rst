@@ -36,17 +36,17 @@ Findings
      - The output capacitance was under-counted and the bandwidth fell to 1.39 to 1.54 GHz.
      - blocker
      - Injection and pair sized against the output budget, and a MIM across each half of every degeneration unit, whose zero lifts the output pole at every code (R12).
-     - bandwidth row at five corners and three temperatures on the extracted core (2.05 GHz worst, ff_cold at -20 C), and core_bandwidth in signoff/pfd_core.toml.
+     - bandwidth row at five corners and three temperatures on the extracted cells (2.01 GHz worst, ff_cold at -20 C; 2.05 GHz on the extracted core alone), and core_bandwidth in signoff/pfd_core.toml.
    * - R4
      - The common-mode loop was faster than planned and its phase margin fell to 46 to 50 deg at ss_cold.
      - serious
      - A small error-amplifier input pair (16 um, L = 0.5 um) so that the sense pole stays high, and Rcm of 19.4 k. Cc went from 2.4 to 4.7 pF once the core was extracted (doc/failures.rst).
-     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (64.6 deg worst, ff_cold, extracted core).
+     - cmloop bench, cm_phase_margin row at five corners, codes 0 and 31 (64.7 deg worst, ff_cold, extracted cells).
    * - R5
      - Tails starve at the code-0 troughs and the outputs show common-mode spikes that a DC sweep or a period mean hides.
      - serious
      - cm_err is the worst instantaneous error over the slow full-swing sweep at every code and over whole tone cycles at codes 0 and 31. The tails are long and near weak inversion.
-     - cm bench and cm_error row at five corners (6.9 mV worst, ss_hot, extracted core).
+     - cm bench and cm_error row at five corners (6.9 mV worst, ss_hot, extracted cells).
    * - R6
      - The mismatch row reran the whole cm bench with its tones, beyond the CI time.
      - serious
@@ -66,7 +66,7 @@ Findings
      - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
      - minor
      - Long-L tails and injection devices.
-     - offset bench, offset_stretch row over 30 samples: 6.94 mV sigma on the extracted core (5.74 mV before the power-down devices were added, with other samples, README), printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
+     - offset bench, offset_stretch row over 30 samples: 5.16 mV sigma on the extracted cells (6.94 mV before the leaves were drawn and 5.74 mV before the power-down devices were added, each with other draws, doc/failures.rst), printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
    * - R10
      - signoff reads a small mV figure as a missing unit prefix.
      - minor
@@ -81,8 +81,8 @@ Findings
    * - R12
      - A fixed capacitor between the sources put the zero at G/C, so code 0 peaked 2.7 to 3.8 dB.
      - serious
-     - A MIM across each rppd half of every unit, switched with the unit, larger in the switched units (83 fF) than in the fixed ones (10 fF) since R26. The low codes peak 0.44 dB at worst on the extracted core, at ss_cold and 105 C (doc/failures.rst).
-     - ac bench prints peak_db and flat245_db over every code, judged by the own rows peak_own (at most 1 dB, 0.44 dB worst) and flat245_own (at most 0.3 dB, 0.14 dB worst) in signoff/pomflashdriver.toml.
+     - A MIM across each rppd half of every unit, switched with the unit, larger in the switched units (83 fF) than in the fixed ones (10 fF) since R26. The low codes peak 0.41 dB at worst on the extracted cells, at ss_cold and 105 C (doc/failures.rst).
+     - ac bench prints peak_db and flat245_db over every code, judged by the own rows peak_own (at most 1 dB, 0.41 dB worst) and flat245_own (at most 0.3 dB, 0.13 dB worst) in signoff/pomflashdriver.toml.
    * - R13
      - Split tails give no common-mode rejection of their own, so input common-mode and supply tones reach the output common mode at about 0 dB above 100 MHz.
      - minor
@@ -92,11 +92,11 @@ Findings
      - The headroom criterion has no solution at 105 C, because moving the sources trades the pair's Vds against the tails' one for one.
      - minor
      - A lower tail V* would need wider tails and more source capacitance, which R12 forbids, so the criterion stays an open own row.
-     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted core, met at every corner (-52.9 dBc and 6.9 mV worst).
+     - doc/headroom.rst (make headroom, schematic); hd3 and cm_error rows on the extracted cells, met at every corner (-52.9 dBc and 6.9 mV worst).
    * - R15
      - 100 k and 3.9 pF put the high-pass corner near the 1 MHz start of the noise band.
      - minor
-     - 390 k of rhigh per gate in pfd_couple.
+     - 463 k of rhigh per gate in pfd_couple at tt.
      - ac bench prints highpass_khz; the startup bench runs five time constants of the gate bias and prints gate_mv; noise row.
    * - R16
      - The loop-break ports left the drawn core with its common-mode loop open.
@@ -112,17 +112,17 @@ Findings
      - One linear conductance array spans about 6.1 dB within 0.5 dB steps, while each end of the range moves about 1.2 dB over corners and temperature, so gain_code0 stayed 1.04 dB high.
      - blocker
      - Two arrays that share the code bits, whose relative steps run opposite ways. The degeneration array has 16 fixed and 31 switched units (Rs0 near 120 ohm). The second array was planned as a switched output shunt, which failed (R19), and is an input attenuator instead: for every low bit a 123 fF MIM per unit hangs each gate on vdd through a PMOS. The range is 8.8 to 9.1 dB with steps of 0.21 to 0.40 dB.
-     - ac bench gain rows and the own rows gain_code0_own (at most -0.3 dB, -0.95 dB worst) and gain_code31_own (at least 6.3 dB, 6.41 dB worst) at five corners and three temperatures, and the step rows over 20 mismatch samples, on the extracted core; doc/gain_law.rst (make budget) lists codes 0 and 31, the range, the largest and smallest step, the degeneration conductance and the attenuator capacitance at codes 0 and 31 at every corner and temperature; make crossed.
+     - ac bench gain rows and the own rows gain_code0_own (at most -0.3 dB, -0.95 dB worst) and gain_code31_own (at least 6.3 dB, 6.39 dB worst) at five corners and three temperatures, and the step rows over 20 mismatch samples, on the extracted cells; doc/gain_law.rst (make budget) lists codes 0 and 31, the range, the largest and smallest step, the degeneration conductance and the attenuator capacitance at codes 0 and 31 at every corner and temperature; make crossed.
    * - R19
      - The switch at the output shunt's null gets only the 0.65 V common mode as gate drive. Measured on a lone device with its gate at 0 V, a minimum-length PMOS gives 28.9 kOhm um at ss and -20 C and 6.8 kOhm um at ff and 105 C (4.3 times), where the plan assumed about 7 kOhm um and 1.6 times. The shunt cut the bandwidth at ff_cold from 1.63 to 1.24 GHz on the schematic and spread code 0 over 3.1 dB.
      - serious
      - The second array moved to the gates, where its switch sits at vdd with the whole supply as gate drive (0.94 kOhm for the 2.5 um switch at ss_cold), and it puts no capacitance on the outputs. The shunt attempts and the switch width are recorded in doc/failures.rst.
-     - make switch-sweep (doc/switch_sweep.rst, schematic): bandwidth at ff_cold -20 C and code 0 at ss_cold -20 C for switch widths of 1 to 6 um; bandwidth and core_bandwidth rows on the extracted core (2.05 GHz worst, ff_cold -20 C); gain_code0 at ss_cold -20 C (-0.95 dB).
+     - make switch-sweep (doc/switch_sweep.rst, schematic): bandwidth at ff_cold -20 C and code 0 at ss_cold -20 C for switch widths of 1 to 6 um; bandwidth rows on the extracted cells (2.01 GHz worst, ff_cold -20 C) and core_bandwidth on the extracted core (2.05 GHz); gain_code0 at ss_cold -20 C (-0.95 dB).
    * - R20
      - A wider range raises the code-0 source swing as Rs0 (1 + s), so the tails' trough at ss_hot falls further under V* and cm_error grows.
      - serious
      - The attenuator takes the upper part of the range at the gates, so the degeneration array needs only Rs0 near 120 ohm against 165 ohm before, and the code-0 source swing falls (v_s/v_out = Rs0/RL').
-     - cm bench (cm_error row, codes 0 and 31, five corners, extracted core): 6.9 mV worst at ss_hot, against 11.9 mV before. doc/headroom.rst gives the trough and crest of s1 at codes 0 and 31 at every corner: at ss_hot s1 runs from 0.161 to 0.270 V at code 0, where the earlier circuit reached 0.146 V.
+     - cm bench (cm_error row, codes 0 and 31, five corners, extracted cells): 6.9 mV worst at ss_hot, against 11.9 mV before. doc/headroom.rst gives the trough and crest of s1 at codes 0 and 31 at every corner: at ss_hot s1 runs from 0.161 to 0.270 V at code 0, where the earlier circuit reached 0.146 V.
    * - R21
      - A wake time measured with a held input cannot be measured through the 2.4 us input coupling.
      - serious
@@ -142,17 +142,17 @@ Findings
      - HD3 at code 0 read -42.7 dBc at ss_hot on the earlier core, because the sources swung +-70 mV at code 0 against +-24 mV at code 31 and reached under the tails' V* at the trough.
      - serious (own)
      - The smaller Rs0 of the two-array law (R20) cuts the code-0 source swing to about +-53 mV at ss_hot and +-51 mV at ff_cold (doc/headroom.rst, schematic).
-     - hd3 bench runs codes 31 and 0 and prints hd3_code0_dbc, judged by the own row hd3_code0 (at most -50 dBc) at five corners on the extracted core: -50.7 dBc worst at ff_cold, -55.7 dBc at ss_hot.
+     - hd3 bench runs codes 31 and 0 and prints hd3_code0_dbc, judged by the own row hd3_code0 (at most -50 dBc) at five corners on the extracted cells: -50.7 dBc worst at ff_cold, -55.7 dBc at ss_hot.
    * - R25
      - An off attenuator switch at Vgs = 0 conducts its subthreshold current over kT/q, 170 nS per 2.5 um unit at ff and 105 C, so the off units loaded the gates below 1 MHz. Code 31 lay 0.38 dB under its 10 MHz gain at 1 MHz and the high-pass corner read 230 kHz at ff_hot and 105 C.
      - serious
      - The switches return to vr, 0.17 to 0.22 V under vdd (an rppd from vdd, a 10 uA sink off the tail line and 1 pF to vdd, shared by the gp and gn arrays), so that a high bit holds each switch at a positive Vgs. The off conductance at ff_hot falls to 17 nS. A longer channel at the same W/L did not help (doc/failures.rst).
-     - ac bench, own rows lowfreq_own (every code's 1 MHz gain within 0.1 dB of its 10 MHz gain, 0.035 dB worst at ff_hot and 105 C) and highpass_own (the highest high-pass corner of the 32 codes at most 100 kHz, 90.8 kHz at ff_hot and 105 C, code 31), five corners and three temperatures, extracted core.
+     - ac bench, own rows lowfreq_own (every code's 1 MHz gain within 0.1 dB of its 10 MHz gain, 0.035 dB worst at ff_hot and 105 C) and highpass_own (the highest high-pass corner of the 32 codes at most 100 kHz, 90.5 kHz at ff_hot and 105 C, code 31), five corners and three temperatures, extracted cells.
    * - R26
      - The mid codes had the least bandwidth, 1.39 GHz at code 19 at ff_cold and -20 C against 1.61 GHz at code 31, because the 50 ohm source sees up to about 2 pF behind the coupling there and the equal-RC degeneration units gave the most lead to code 0, which needed it least.
      - serious
      - Measured first at ff_cold and -20 C: the input network's corner (1.35, 2.13 and 4.23 GHz at codes 0, 19 and 31), the source network's gm Zs and corner, and the output pole. The switched degeneration units now carry MIMs of 4 x 13.8 um and the fixed ones 2.7 x 2.4 um, so the source zero falls as the code rises (three recorded attempts and a fourth for a crossed corner, doc/failures.rst).
-     - ac bench prints bw_min_ghz and bw_min_code from its sweep of every code, judged by the own row bandwidth_codes_own (at least 1.5 GHz): 1.74 GHz worst at ff_hot and -20 C, code 15, on the extracted core; the code-31 bandwidth row reads 2.05 GHz worst. doc/plots/bandwidth_code.png (make plots) draws every code at tt, ff_cold and ss_cold.
+     - ac bench prints bw_min_ghz and bw_min_code from its sweep of every code, judged by the own row bandwidth_codes_own (at least 1.5 GHz): 1.71 GHz worst at ff_hot and -20 C, code 15, on the extracted cells; the code-31 bandwidth row reads 2.01 GHz worst. doc/plots/bandwidth_code.png (make plots) draws every code at tt, ff_cold and ss_cold.
    * - R27
      - The low codes settled far slower than code 31. At ss_cold code 0 overshot a full-scale step by 4.3 % and still carried about 2 % of it 0.75 ns after the edge (847 ps to settle within 7.8 mV, against 515 ps at code 31).
      - serious
@@ -207,15 +207,15 @@ Plan B gives back 0.14 to 0.17 V of pair headroom at ff_hot but does not meet th
 everywhere. The remaining misses are listed in doc/headroom.rst and in signoff/pending
 (headroom-criterion). The pair misses by 52 mV at ff_hot and the tails by 10 mV at the ss_hot
 code-0 trough. HD3 at code 31 stays between -56.4 and -52.9 dBc over the five corners on the
-extracted core, so the miss costs no binding row.
+extracted cells, so the miss costs no binding row.
 
 Changes to the plan
 -------------------
 
 These came out of the first simulations and were reviewed with the first circuit (R11 to R17).
 
-- The inputs are AC-coupled (Plan B), as above, through pfd_couple, which stays a schematic leaf
-  beside the drawn core. The high-pass corner is 35 to 94 kHz (390 k of rhigh with 6.2 pF).
+- The inputs are AC-coupled (Plan B), as above, through pfd_couple, drawn beside the core
+  since its leaves were drawn. The high-pass corner is 35 to 94 kHz (463 k of rhigh at tt with 6.2 pF).
 - Each degeneration unit carries its own MIM across each rppd half in place of one capacitor
   between the sources. The units first had equal MIMs, so that the zero stayed put as the code
   changed. Since R26 the switched units carry larger MIMs than the fixed ones, so that the zero

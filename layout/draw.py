@@ -220,7 +220,8 @@ def row_width(kind, length, finger, units):
 def turned(cell, layer, x, y):
     """Shapes of a cell placed turned by 90 degrees at (x, y), as placed without the mirror."""
     trans = db.DCplxTrans(1, 90, False, x, y)
-    return sorted((trans * b for b in shapes_of(cell, layer)), key=lambda b: (b.bottom, b.left))
+    # rounded, so that shapes level in the cell stay level after the turn and sort by x
+    return sorted((trans * b for b in shapes_of(cell, layer)), key=lambda b: (round(b.bottom, 3), b.left))
 
 
 

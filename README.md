@@ -10,7 +10,7 @@ The 5-bit code sets the gain through two arrays whose steps run opposite ways. A
 degeneration array between the two sources raises Gm = gm/(1 + gm·Rs) with the code, and its
 relative steps shrink as the code rises. An input attenuator hangs one 123 fF MIM on each gate for
 every unit of a low bit, so the coupling divider loses (31 − k) units and its relative steps grow
-with the code. Together they give steps of 0.21 to 0.39 dB over a range of 8.5 to 8.9 dB. The
+with the code. Together they give steps of 0.21 to 0.39 dB over a range of 8.5 to 8.8 dB. The
 attenuator's PMOS switches return to vr, a node 0.17 to 0.22 V under vdd. A low bit gives them
 nearly the whole supply as gate drive, and a high bit holds them at a positive Vgs, so that an off
 unit stays off down to the high-pass corner at the hot corners.
@@ -67,54 +67,52 @@ attenuator switches follow the code in both modes, and a long PMOS from each swi
 on while pd is high, brings the off units' nodes to vr, so that the first lower code after a
 power-up does not kick the gates. Hold pd high through power-up and for five code-0 gate time
 constants after it (13 to 36 us over the corners). The datasheet gives the figures at every
-corner. In signoff sim runs of the pd bench at each corner on the extracted core, the driver drew
+corner. In the pd bench of the whole sign-off run at each corner, on the extracted cells, the driver drew
 0.58 to 0.70 % of its active supply current with pd high (1.60 % at ff_hot, where the tails leak)
 and woke within 83 to 105 ns at codes 0 and 31, with pd falling at the crest or at a zero crossing
 of a full-scale tone.
 
 ## Results
 
-Figures from the whole sign-off run of this circuit in `.ci/run` on a fresh clone of commit 98546d3,
-beside a read-only copy of the shared documents, with an empty HOME and CI=true (signoff 1.6c,
-`signoff run` of signoff/pfd_core.toml and of signoff/pomflashdriver.toml). It exited 0 in
-1,490 s on 8 cores, 1,443 s of it in the two sign-off runs, and 221 tests passed. An earlier run
-of a7913a3, before three changes that keep every drawn shape and printed figure, gave the same
-figures. Every
-bench simulates the extracted core (pfd_core, drawn) with the three schematic leaves around it
-(pfd_couple, pfd_cmsense, pfd_bias, which have no layout), so signoff labels these figures "on the
-schematic". model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is
-the analog configuration's row on the extracted core. Every row of the specification is met at
-every corner and temperature, and the four planted circuit faults and the layout fault are caught.
-signoff/pfd_core.toml ends SIGNOFF PASS and signoff/pomflashdriver.toml ends SIGNOFF OPEN, with
-one own target of the power-down mode listed in signoff/pending. doc/results.rst has every row at
-every corner.
+Figures from the whole sign-off run (`make signoff`, signoff 1.6c, `signoff run` of every
+configuration in signoff/) of commit f168923 on 8 cores. Its cells, benches and sign-off
+configurations are those of this commit, and its layout scripts draw the same shapes (KLayout
+XOR of every layer). Every bench simulates the extracted netlists of all four cells (pfd_core
+folded by layout/merge.py, and signoff's own extraction of pfd_couple, pfd_cmsense and pfd_bias).
+model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's analog configuration's row on the extracted core alone.
+Every row of the specification is met at every corner and temperature, and the four planted
+circuit faults and the layout fault are caught. signoff/pfd_core.toml and the three leaves'
+configurations end SIGNOFF PASS, and signoff/pomflashdriver.toml ends SIGNOFF OPEN, with one own
+target of the power-down mode listed in signoff/pending. doc/results.rst has every row at every
+corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 7.20 dB | tt | met |
-| function | ≥ 6 dB | 6.36 dB | ff_hot | met |
+| function_tt (gain at 245 MHz, 500 mVppd) | ≥ 6 dB | 7.18 dB | tt | met |
+| function | ≥ 6 dB | 6.34 dB | ff_hot | met |
 | hd3 | ≤ −40 dBc | −52.9 dBc | ff_cold | met (also the −46 dBc stretch) |
-| bandwidth (code 31) | ≥ 1.5 GHz | 2.05 GHz | ff_cold, −20 C | met |
+| bandwidth (code 31) | ≥ 1.5 GHz | 2.01 GHz | ff_cold, −20 C | met |
 | core_bandwidth (analog configuration) | ≥ 1.5 GHz | 2.05 GHz | ff_cold, −20 C | met |
 | gain_code0 | ≤ 0 dB | −0.95 dB | ss_cold, −20 C | met |
-| gain_code31 | ≥ 6 dB | 6.41 dB | ff_hot, 105 C | met |
+| gain_code31 | ≥ 6 dB | 6.39 dB | ff_hot, 105 C | met |
 | gain_step_min | ≥ 0.01 dB | 0.205 dB | ff_hot, 105 C | met |
 | gain_step_max | ≤ 0.5 dB | 0.387 dB | ss_hot, −20 C | met |
 | noise (1 MHz to 2 GHz) | ≤ 0.6 mV | 0.279 mV | ss_cold | met |
 | cm_error | ≤ 20 mV | 6.90 mV | ss_hot | met |
-| cm_phase_margin | ≥ 55 deg | 64.8 deg | ff_cold | met |
+| cm_phase_margin | ≥ 55 deg | 64.7 deg | ff_cold | met |
 | startup | ≤ 20 mV | 4.78 mV | ss_cold | met |
 | power | ≤ 13 mW | 7.39 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.53 mV | tt | met |
-| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.212 dB | tt | met |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 7.90 mV | tt | met |
+| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.211 dB | tt | met |
 | gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.380 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 6.94 mV | tt | missed (stretch) |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.16 mV | tt | missed (stretch) |
 | model_hd3 | ≤ 3 dB | 0.83 dB | ss_cold | met |
 
-The offset stretch goal read 5.74 mV before the power-down devices were added. The same 30-sample
-run on the schematic gave 5.32 mV before and 5.09 mV after, with other samples (the ranges of the
-offsets moved), so the rise comes from the draws rather than from the circuit (signoff sim of the
-offset bench at tt with 30 samples, on the schematic of every cell).
+The offset stretch goal read 6.94 mV before the leaves were drawn and 5.74 mV before the
+power-down devices were added. Each change brought other devices into the draws, and the 30
+offsets of this run correlate at -0.23 with those of the run before it, so the figure moved mostly
+with the draws rather than with the circuit (doc/failures.rst). The same holds for the common-mode
+error over 20 samples, whose nominal figure is unchanged.
 
 The configuration also judges our own targets. Some are tighter than the specification so that
 the crossed corners and the layout have room, some hold every code to what the specification asks
@@ -126,16 +124,17 @@ at code 0 at ff_cold and the high-pass corner at ff_hot and 105 C.
 | hd3_code0 (HD3 at code 0) | ≤ −50 dBc | −50.7 dBc | ff_cold |
 | hd3_own | ≤ −50 dBc | −52.9 dBc | ff_cold |
 | gain_code0_own | ≤ −0.3 dB | −0.95 dB | ss_cold, −20 C |
-| gain_code31_own | ≥ 6.3 dB | 6.41 dB | ff_hot, 105 C |
+| gain_code31_own | ≥ 6.3 dB | 6.39 dB | ff_hot, 105 C |
 | gain_step_min_own, also over 20 samples | ≥ 0.05 dB | 0.205 dB | ff_hot, 105 C |
 | gain_step_max_own, also over 20 samples | ≤ 0.45 dB | 0.387 dB | ss_hot, −20 C |
-| bandwidth_own and core_bandwidth_own | ≥ 1.6 GHz | 2.05 GHz | ff_cold, −20 C |
-| bandwidth_codes_own (least of the 32 codes) | ≥ 1.5 GHz | 1.74 GHz | ff_hot, −20 C |
-| peak_own (rise of any code above its 10 MHz gain) | ≤ 1 dB | 0.44 dB | ss_cold, 105 C |
-| flat245_own (any code at 245 MHz against 10 MHz) | ≤ 0.3 dB | 0.14 dB | ss_cold, 105 C |
+| bandwidth_own | ≥ 1.6 GHz | 2.01 GHz | ff_cold, −20 C |
+| core_bandwidth_own (extracted core alone) | ≥ 1.6 GHz | 2.05 GHz | ff_cold, −20 C |
+| bandwidth_codes_own (least of the 32 codes) | ≥ 1.5 GHz | 1.71 GHz | ff_hot, −20 C |
+| peak_own (rise of any code above its 10 MHz gain) | ≤ 1 dB | 0.41 dB | ss_cold, 105 C |
+| flat245_own (any code at 245 MHz against 10 MHz) | ≤ 0.3 dB | 0.13 dB | ss_cold, 105 C |
 | lowfreq_own (any code at 1 MHz against 10 MHz) | ≤ 0.1 dB | 0.035 dB | ff_hot, 105 C |
-| highpass_own (highest high-pass corner of the 32 codes) | ≤ 100 kHz | 90.8 kHz | ff_hot, 105 C |
-| settle_own (full-scale step to 7.8 mV, codes 0, 16 and 31) | ≤ 750 ps | 635 ps | ss_cold |
+| highpass_own (highest high-pass corner of the 32 codes) | ≤ 100 kHz | 90.5 kHz | ff_hot, 105 C |
+| settle_own (full-scale step to 7.8 mV, codes 0, 16 and 31) | ≤ 750 ps | 637 ps | ss_cold |
 | startup_gate_own (gate against vgcm after five gate time constants) | ≤ 5 mV | 0.79 mV | ff_hot |
 | cm_error_own | ≤ 15 mV | 6.90 mV | ss_hot |
 | pd_current_tt_own (supply current with pd high) | ≤ 1 % | 0.61 % | tt |
@@ -143,33 +142,45 @@ at code 0 at ff_cold and the high-pass corner at ff_hot and 105 C.
 | wake_own (codes 0 and 31, pd falling at the crest or a zero crossing) | ≤ 1 us | 105 ns | ss_cold |
 | wake_cm_own (output common mode 1 us after wake) | ≤ 20 mV | 4.71 mV | ss_cold |
 | keeper_own (vgcm with pd high against active) | ≤ 10 mV | 6.76 mV | ss_hot |
-| powerup_step_own (gates' common mode when the code falls after power-up) | ≤ 10 mV | 22.8 mV | tt, missed |
+| powerup_step_own (gates' common mode when the code falls after power-up) | ≤ 10 mV | 22.6 mV | tt, missed |
 
 powerup_step_own is missed and stands in signoff/pending with its cause: the switches that turn
 on when the code falls draw their channel charge from the gates for a few nanoseconds, and 0.5 us
-later the gates are back within 0.7 to 6 mV (doc/failures.rst).
+later the gates are back within 3.0 mV at tt and 0.7 mV at ss_cold (doc/failures.rst).
 
-The gain spans 8.5 to 8.9 dB from code 0 to code 31 at each corner and temperature on the
-extracted core, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off run), and 8.8 to
+Each leaf's configuration judges one own row on that cell alone, from its extracted netlist at
+the five corners.
+
+| Configuration | Own row | Target | Worst | Where |
+|---|---|---|---|---|
+| pfd_couple | gate_loss_own (gate over input at 1 GHz, 1 pF gate load) | ≤ 1.65 dB | 1.55 dB | ff_cold |
+| pfd_cmsense | cms_error_own (cms against the outputs' mean, outputs 125 mV a side apart) | ≤ 1 mV | 0.00006 mV | ff_cold |
+| pfd_bias | bias_levels_own (vbn and vgcm against the schematic, pd low and high) | ≤ 2 mV | 0.0002 mV | ff_hot |
+
+The gain spans 8.5 to 8.8 dB from code 0 to code 31 at each corner and temperature on the
+extracted cells, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off run), and 8.8 to
 9.1 dB on the schematic (doc/gain_law.rst). The planted faults are a layout fault caught by
 LVS, a bias-diode fault caught by the hd3 row, a sense-resistor fault caught by the function row,
 an attenuator bit slip caught by the gain_step_min row, and the replica's switch driven by pd
-instead of its complement, caught by the keeper_own row.
+instead of its complement, caught by the keeper_own row. Each circuit fault is made in the
+schematic and in the layout script of its cell, so that LVS still matches and the benches
+simulate the faulty cell extracted.
 
 Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise, startup, step, pd and
 powerup benches once at 13 crossings of supply, temperature and the kit's MOS, resistor and
 capacitor corners that the locked corners leave out (benches/crossed_corners.toml), on the
-extracted core and without mismatch. It took 28 min 34 s on 8 cores, and the pd bench was run
-again at two crossings after the bench's mV figures were marked as printed. Its table is
+extracted cells and without mismatch. It took 38 min on 8 cores, beside `make plots`, `make
+model-sweep` and five cmt runs, and the cm_op run at ss_cold_bcs was run again after the bias
+cell had been redrawn during it for two minutes with other Metal2 on its lone gates. Its table is
 doc/crossed_corners.rst. Every row of the specification holds at every crossing, and so do the
-own rows on every code and of the power-down mode: the least bandwidth of any code is 1.68 GHz
-(ff, 1.26 V, −20 C, bcs rppd and wcs MIMs), the slowest step settles in 703 ps (ss, 1.14 V, 105 C,
+own rows on every code and of the power-down mode: the least bandwidth of any code is 1.65 GHz
+(ff, 1.26 V, −20 C, bcs rppd and wcs MIMs), the slowest step settles in 701 ps (ss, 1.14 V, 105 C,
 wcs rppd and bcs MIMs), the wake takes 106 ns at most and the keeper sits 7.1 mV from vgcm at
-most. gain_code0 is −0.69 dB worst (ss with 1.26 V and −20 C), and the thinnest margins are
-function, 6.19 dB, and gain_code31, 6.24 dB, at ff with 1.14 V and 105 C. Three own targets miss
+most. gain_code0 is −0.70 dB worst (ss with 1.26 V and −20 C), and the thinnest margins are
+function, 6.17 dB, and gain_code31, 6.22 dB, at ff with 1.14 V and 105 C. Three own targets miss
 there, listed in signoff/pending with their measured cause: HD3 at code 0 (−46.1 dBc) and at
 code 31 (−47.8 dBc) with wcs passives, where the pair's drain headroom is least, and the code-31
-margin of 6.3 dB (6.24 dB, and 6.25 dB at fs and 105 C).
+margin of 6.3 dB (6.22 dB, and 6.24 dB at fs and 105 C).
 
 The low codes load the track-and-hold more, because the attenuator hangs 3.4 to 4.2 pF on each
 gate at code 0 (over the MIM corners) behind the 6.2 pF coupling capacitor. The datasheet gives
