@@ -50,9 +50,9 @@ Block diagram
      - reference mirror, replica gate bias, keeper, attenuator return sink and power-down switches
      - 43 x 30 um, 1,272 um2
 
-The sizes are the bounding boxes of the drawn cells, and the areas signoff's CELL.area_um2,
-AREA_RUN. The top level only joins the four cells and is not drawn. The wires between the cells
-are estimated as capacitors in the top level's netlist.
+The sizes are the bounding boxes of the drawn cells, and the areas signoff's CELL.area_um2 from
+the last whole sign-off run. The top level only joins the four cells and is not drawn. The wires
+between the cells are estimated as capacitors in the top level's netlist.
 
 Ports
 -----

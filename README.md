@@ -249,7 +249,8 @@ cells/pomflashdriver.sp.
 | pfd_cmsense | layout/pfd_cmsense.py | 5.2 x 40 um | 208 um2 |
 | pfd_bias | layout/pfd_bias.py | 43 x 30 um | 1,272 um2 |
 
-The areas are signoff's CELL.area_um2 of each cell's bounding box, AREA_RUN.
+The areas are signoff's CELL.area_um2 of each cell's bounding box, from the whole sign-off run
+named under Results.
 
 In pfd_core the degeneration units stand in one
 mirrored row of 49 columns with a dummy at each end, the tails in four interdigitated rows with
