@@ -4,7 +4,7 @@ CELLS := $(wildcard cells/*.sp)
 DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 LEAF_GDS := $(filter-out build/layout/pfd_core.gds,$(GDS))
-LEAF_NETLISTS := $(LEAF_GDS:build/layout/%.gds=build/extracted/%.spice)
+LEAF_NETLISTS := $(LEAF_GDS:build/layout/%.gds=build/extracted/%_folded.spice)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
@@ -15,7 +15,7 @@ export PDK ?= ihp-sg13g2
 # drawn and extracted.
 all: build/netlist.ok
 
-build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice $(LEAF_GDS)
+build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
 	@mkdir -p build
 	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
@@ -134,15 +134,14 @@ doc/layout.png: layout/plot.py $(GDS)
 	$(KLAYOUT) -r layout/plot.py
 
 # EXTRACTION
-# Magic's netlist from signoff, with its repeated fingers and units folded into m, which the
-# sign-off configurations simulate in place of the schematic of pfd_core. The leaves' netlists
-# are signoff's own, as the driver's configuration simulates them, for the plots and the model
-# sweep.
+# Magic's netlist of each cell from signoff, with its repeated fingers and units folded into m,
+# which the sign-off configurations simulate in place of the schematics.
 extract: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
-
-$(LEAF_NETLISTS): build/extracted/%.spice: build/layout/%.gds
-	signoff extract signoff/$*.toml $* > build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
 
 build/extracted/pfd_core_folded.spice: layout/merge.py build/layout/pfd_core.gds
 	signoff extract signoff/pfd_core.toml pfd_core -D folded= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/pfd_core.spice -o $@
+
+$(LEAF_NETLISTS): build/extracted/%_folded.spice: layout/merge.py build/layout/%.gds
+	signoff extract signoff/$*.toml $* -D folded= > build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/$*.spice -o $@

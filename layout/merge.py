@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Fold the repeated fingers and units of Magic's extraction of pfd_core into instances with m.
+"""Fold the repeated fingers and units of Magic's extraction of a cell into instances with m.
 
 Magic extracts every gate finger, resistor unit and MIM unit as its own instance, about 1,000 in
-pfd_core, and each PSP instance costs a full model evaluation in every time step. Instances of one
+pfd_core and 60 transistors in pfd_bias, and each PSP instance costs a full model evaluation in
+every time step. Instances of one
 model with the same nodes and the same parameters (width, length, junction areas and perimeters)
 are electrically the same device repeated, so they become one instance with m, which the kit's
 models multiply. A MOS instance whose drain and source are listed the other way round is turned
@@ -15,7 +16,7 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 

@@ -24,7 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 EXTRACTED = ROOT / "build/extracted/pfd_core_folded.spice"
 LEAVES = ["pfd_couple", "pfd_cmsense", "pfd_bias"]
-EXTRACTED_LEAVES = [ROOT / f"build/extracted/{cell}.spice" for cell in LEAVES]
+EXTRACTED_LEAVES = [ROOT / f"build/extracted/{cell}_folded.spice" for cell in LEAVES]
 OPEN_LOOP = [
     f".include {ROOT}/benches/harness.inc",
     "vsigp sigp 0 0.9",
