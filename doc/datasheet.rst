@@ -132,7 +132,7 @@ alone, in the last three tables.
 
 Every row of the specification is met at every corner and temperature on the extracted cells.
 The thinnest margins are the function row, 6.34 dB at ff_hot, and gain_code31, 6.39 dB at ff_hot
-and 105 C. The offset stretch goal is missed (5.16 mV sigma at code 0, input-referred). The
+and 105 C. The offset stretch goal is missed (5.67 mV sigma at code 0, input-referred). The
 leaves' own rows hold with room: the coupling loses at most 1.55 dB at 1 GHz into the code-31
 gate load (ff_cold, against 1.65 dB), cms lies within 0.0001 mV of the outputs' mean, and the
 drawn bias cell's vbn and vgcm within 0.001 mV of its schematic's. Drawing the leaves cost the
@@ -141,7 +141,7 @@ gates (doc/failures.rst).
 
 The short benches were also run once at 13 crossings of supply, temperature and the kit's MOS,
 resistor and capacitor corners that the locked corners leave out (``make crossed``, outside CI,
-doc/crossed_corners.rst), on the extracted cells. Every row of the specification holds there, and
+doc/crossed_corners.rst), on the extracted cells with the leaves' fingers unfolded. Every row of the specification holds there, and
 so do the every-code rows below and the power-down rows. gain_code0 is -0.70 dB worst, at ss with
 1.26 V and -20 C. The function row keeps 6.17 dB and code 31 6.22 dB at ff with 1.14 V and 105 C,
 and HD3 reads -47.8 dBc at code 31 and -46.1 dBc at code 0 at the same crossing with wcs
@@ -359,8 +359,8 @@ Power-up sequence:
 
 Without the returns, the first lower code after a power-up at code 31 moved the gates' common mode
 by 0.1 to 0.2 V for several gate time constants. With them, a change from code 31 to 0 dips the
-gates' common mode by 22.6 mV at tt and 18.9 mV at ss_cold for a few nanoseconds, as the switches
-that turn on draw their channel charge, and 0.5 us later they are within 3.0 and 0.7 mV of their
+gates' common mode by 22.8 mV at tt and 19.1 mV at ss_cold for a few nanoseconds, as the switches
+that turn on draw their channel charge, and 0.5 us later they are within 3.1 and 0.9 mV of their
 level before the change (powerup bench in the last whole sign-off run). The own target of 10 mV
 for the dip is missed and listed in signoff/pending. The gain at code 0 read from a 2 MHz tone two
 gate time constants later is within 0.05 dB of its ac value.

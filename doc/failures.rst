@@ -494,10 +494,22 @@ off the divider, as measured, and lowers the gate pole a little. The bottom plat
 the inputs as drawn and cost nothing against 50 ohm.
 
 The mismatch rows moved too, because the extracted leaves bring their own devices into every
-sample's draw, finger by finger in pfd_bias. With the same seeds, the 30 input offsets at code 0
-correlate at -0.23 with the previous run's, so they are a fresh set of draws. Their sigma read
-5.16 mV against 6.94 mV before (the stretch goal of 4 mV is still missed), and the largest
-common-mode error of 20 samples 7.90 against 6.53 mV (mean 3.49 against 3.06 mV, per-sample
-correlation 0.55), well inside the 20 mV limit. The nominal common-mode error is unchanged at
-6.90 mV (ss_hot). The figures are from the local `make signoff` run of the commit that drew the
-leaves and from the CI run named in the README before it.
+sample's draw. Their nominal figures did not move (the common-mode error stays at 6.90 mV at
+ss_hot). With the leaves' fingers unfolded, the sigma of the 30 input offsets at code 0 read
+5.16 mV against 6.94 mV before, and its offsets correlated at -0.23 with the previous run's, with
+the same seeds. Folded (below), the same circuit reads 5.67 mV, and its offsets correlate at 0.27
+with the unfolded run's. The largest common-mode error of 20 samples read 6.53 mV before, 7.90 mV
+unfolded and 6.04 mV folded, well inside the 20 mV limit. These figures move with the draws, and
+the stretch goal of 4 mV stays missed. Figures from the CI run named in the README before the
+leaves were drawn, the CI run of b8e9a8a (unfolded) and the whole sign-off of 1d076a2 (folded).
+
+Sign-off time with the leaves' fingers unfolded
+-----------------------------------------------
+
+The first CI run with every leaf extracted (b8e9a8a) passed but took 1,794 s of the 1,800 s
+allowed on 8 cores, against 1,490 s before. The benches' ngspice runs took 21 % more time in
+all, because signoff's extraction of pfd_bias gives each finger its own instance, 61
+transistors where the schematic has 16. pfd_bias's netlist is now folded by layout/merge.py as
+the core's is (29 instances with m), and so are the other two leaves'. A step run at tt took
+57.7 s unfolded, 52.2 s folded and 52.9 s with the leaves on their schematics, and the driver's
+spec check of the whole sign-off took 851 s folded against 954 s unfolded.

@@ -16,7 +16,7 @@ def instances(lines):
     for line in lines:
         if line[:1] in "Xx":
             words = line.split()
-            model = next(word for word in words if "=" not in word and word.startswith(("sg13", "rppd", "cap")))
+            model = next(word for word in words if "=" not in word and word.startswith(("sg13", "rppd", "rhigh", "cap")))
             position = words.index(model)
             values = dict(word.split("=", 1) for word in words[position + 1:])
             found.setdefault(model, []).append((words[1:position], values))
@@ -47,6 +47,14 @@ def test_units_fold_and_parasitics_pass_through():
 def test_existing_multiplier_adds():
     lines = ["X0 a b vss rppd l=9u w=1u m=3", "X1 a b vss rppd l=9u w=1u"]
     assert instances(fold(lines))["rppd"][0][1]["m"] == "4"
+
+
+def test_shorted_rhigh_dummies_fold():
+    lines = ["X0 vss vss vss rhigh l=143u w=0.5u b=0", "X1 vss vss vss rhigh l=143u w=0.5u b=0",
+             "X2 vgcm gp vss rhigh l=143u w=0.5u b=0"]
+    folded = instances(fold(lines))["rhigh"]
+    assert [(nodes, values["m"]) for nodes, values in folded] == [(["vss", "vss", "vss"], "2"),
+                                                                  (["vgcm", "gp", "vss"], "1")]
 
 
 def test_different_sizes_stay_apart():

@@ -75,10 +75,10 @@ of a full-scale tone.
 ## Results
 
 Figures from the whole sign-off run (`make signoff`, signoff 1.6c, `signoff run` of every
-configuration in signoff/) of commit f168923 on 8 cores. Its cells, benches and sign-off
+configuration in signoff/) of commit 1d076a2 on 8 cores. Its cells, benches and sign-off
 configurations are those of this commit, and its layout scripts draw the same shapes (KLayout
-XOR of every layer). Every bench simulates the extracted netlists of all four cells (pfd_core
-folded by layout/merge.py, and signoff's own extraction of pfd_couple, pfd_cmsense and pfd_bias).
+XOR of every layer). Every bench simulates the extracted netlists of all four cells, each
+folded by layout/merge.py.
 model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's analog configuration's row on the extracted core alone.
 Every row of the specification is met at every corner and temperature, and the four planted
 circuit faults and the layout fault are caught. signoff/pfd_core.toml and the three leaves'
@@ -102,17 +102,18 @@ corner.
 | cm_phase_margin | ≥ 55 deg | 64.7 deg | ff_cold | met |
 | startup | ≤ 20 mV | 4.78 mV | ss_cold | met |
 | power | ≤ 13 mW | 7.39 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 7.90 mV | tt | met |
-| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.211 dB | tt | met |
-| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.380 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.16 mV | tt | missed (stretch) |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.04 mV | tt | met |
+| gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.212 dB | tt | met |
+| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.381 dB | tt | met |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.67 mV | tt | missed (stretch) |
 | model_hd3 | ≤ 3 dB | 0.83 dB | ss_cold | met |
 
-The offset stretch goal read 6.94 mV before the leaves were drawn and 5.74 mV before the
-power-down devices were added. Each change brought other devices into the draws, and the 30
-offsets of this run correlate at -0.23 with those of the run before it, so the figure moved mostly
-with the draws rather than with the circuit (doc/failures.rst). The same holds for the common-mode
-error over 20 samples, whose nominal figure is unchanged.
+The offset stretch goal read 6.94 mV before the leaves were drawn, 5.74 mV before the power-down
+devices were added, and 5.16 mV with the leaves drawn but their fingers not yet folded. Each change
+brought other devices into the draws, and the 30 offsets of this run correlate at 0.27 with those
+of the unfolded run, which is the same circuit, so the figure moves mostly with the draws
+(doc/failures.rst). The same holds for the common-mode error over 20 samples, whose nominal figure
+is unchanged.
 
 The configuration also judges our own targets. Some are tighter than the specification so that
 the crossed corners and the layout have room, some hold every code to what the specification asks
@@ -142,11 +143,11 @@ at code 0 at ff_cold and the high-pass corner at ff_hot and 105 C.
 | wake_own (codes 0 and 31, pd falling at the crest or a zero crossing) | ≤ 1 us | 105 ns | ss_cold |
 | wake_cm_own (output common mode 1 us after wake) | ≤ 20 mV | 4.71 mV | ss_cold |
 | keeper_own (vgcm with pd high against active) | ≤ 10 mV | 6.76 mV | ss_hot |
-| powerup_step_own (gates' common mode when the code falls after power-up) | ≤ 10 mV | 22.6 mV | tt, missed |
+| powerup_step_own (gates' common mode when the code falls after power-up) | ≤ 10 mV | 22.8 mV | tt, missed |
 
 powerup_step_own is missed and stands in signoff/pending with its cause: the switches that turn
 on when the code falls draw their channel charge from the gates for a few nanoseconds, and 0.5 us
-later the gates are back within 3.0 mV at tt and 0.7 mV at ss_cold (doc/failures.rst).
+later the gates are back within 3.1 mV at tt and 0.9 mV at ss_cold (doc/failures.rst).
 
 Each leaf's configuration judges one own row on that cell alone, from its extracted netlist at
 the five corners.
@@ -169,7 +170,8 @@ simulate the faulty cell extracted.
 Outside CI, `make crossed` runs the hd3, ac, cm, cm_op, cmloop, noise, startup, step, pd and
 powerup benches once at 13 crossings of supply, temperature and the kit's MOS, resistor and
 capacitor corners that the locked corners leave out (benches/crossed_corners.toml), on the
-extracted cells and without mismatch. It took 38 min on 8 cores, beside `make plots`, `make
+extracted cells and without mismatch, before the leaves' fingers were folded (which moved no
+nominal figure of the whole sign-off but the power-up step, by 0.2 mV). It took 38 min on 8 cores, beside `make plots`, `make
 model-sweep` and five cmt runs, and the cm_op run at ss_cold_bcs was run again after the bias
 cell had been redrawn during it for two minutes with other Metal2 on its lone gates. Its table is
 doc/crossed_corners.rst. Every row of the specification holds at every crossing, and so do the
@@ -221,7 +223,8 @@ Pass the tests of the measurement and netlist code:
 | `make results` | doc/results.rst, every row at every corner from the last whole sign-off run |
 | `make crossed` | the short benches at the crossed corners, outside CI (doc/crossed_corners.rst) |
 
-`.ci/run` installs what it needs, builds, runs the tests and the whole sign-off, and prints
+`.ci/run` installs what it needs, builds, runs the tests and the whole sign-off (the five
+configurations side by side), and prints
 signoff/pending and the sign-off wall time.
 
 xschem/pomflashdriver.sym is the driver's symbol for a channel schematic. Its pins follow the
@@ -307,13 +310,12 @@ device, 1.86 mA in each load, 1.11 mA in each injection device and 6.03 mA in vd
 s1 and s2 in each tail row carry 0.74 mA, vr carries 13 uA, and the attenuator and degeneration
 tracks carry no DC.
 
-Magic extracts every finger and unit of the core as its own instance, about 1,250 of them.
-layout/merge.py folds instances with the same nodes and parameters into one with m, which the
-kit's models multiply, so the folded netlist is the same circuit and simulates about six times
-faster. The core's configuration and the driver's simulate it (the `extracted` key). The kit draws
-the mismatch of an m group once, as it does for the schematic's fingered devices. The three leaves
-are small, and the driver's configuration simulates signoff's own extraction of each, finger by
-finger.
+Magic extracts every finger and unit as its own instance, about 1,250 of them in the core and 61
+transistors in pfd_bias. layout/merge.py folds instances with the same nodes and parameters into
+one with m, which the kit's models multiply, so the folded netlist is the same circuit and
+simulates faster (about six times for the core, and pfd_bias's transistors become 29 instances).
+Every configuration simulates the folded netlists (the `extracted` key). The kit draws the mismatch
+of an m group once, as it does for the schematic's fingered devices.
 
 ![The four drawn cells, from the left: pfd_core, pfd_couple, pfd_cmsense and pfd_bias](doc/layout.png)
 
