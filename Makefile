@@ -126,12 +126,16 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout
 layout: $(GDS) doc/layout.png
 
+# The kit's PCell library writes and deletes fixed-name modules in the temporary folder as KLayout
+# starts, so each run gets a folder of its own: two at once (the planted faults are built side by
+# side) otherwise delete each other's.
 build/layout/%.gds: layout/%.py layout/draw.py cells/%.sp
-	@mkdir -p build/layout
-	$(KLAYOUT) -r $<
+	@mkdir -p build/layout build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $<
 
 doc/layout.png: layout/plot.py $(GDS)
-	$(KLAYOUT) -r layout/plot.py
+	@mkdir -p build/tmp/plot
+	TMPDIR=$(CURDIR)/build/tmp/plot $(KLAYOUT) -r layout/plot.py
 
 # EXTRACTION
 # Magic's netlist of each cell from signoff, with its repeated fingers and units folded into m,

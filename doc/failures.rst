@@ -513,3 +513,15 @@ transistors where the schematic has 16. pfd_bias's netlist is now folded by layo
 the core's is (29 instances with m), and so are the other two leaves'. A step run at tt took
 57.7 s unfolded, 52.2 s folded and 52.9 s with the leaves on their schematics, and the driver's
 spec check of the whole sign-off took 851 s folded against 954 s unfolded.
+
+Planted faults that broke each other's build
+--------------------------------------------
+
+The first CI run with the sign-off configurations side by side (626b38b) failed one planted fault
+without judging it: the build of sense_resistor_decade stopped in KLayout with "No such file or
+directory: /tmp/via_stack_code_pre.py", and pfd_cmsense was not drawn. The kit's PCell library
+writes each preprocessed PCell module under a fixed name in the temporary folder as KLayout
+starts, loads it and deletes it, and the three leaves' faults are built at the same time, so one
+KLayout deleted the file that another was loading. Every KLayout run of the Makefile now has a
+temporary folder of its own under build/tmp. The three leaves drawn at once with make -j4 then
+drew the same shapes as before.
