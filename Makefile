@@ -3,8 +3,7 @@ BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step pd powerup model
 CELLS := $(wildcard cells/*.sp)
 DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
-LEAF_GDS := $(filter-out build/layout/pfd_core.gds,$(GDS))
-LEAF_NETLISTS := $(LEAF_GDS:build/layout/%.gds=build/extracted/%_folded.spice)
+NETLISTS := $(DRAWN:%=build/extracted/%_folded.spice)
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
@@ -15,7 +14,7 @@ export PDK ?= ihp-sg13g2
 # drawn and extracted.
 all: build/netlist.ok
 
-build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
+build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp $(NETLISTS)
 	@mkdir -p build
 	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
@@ -78,10 +77,10 @@ doc/switch_sweep.rst: scripts/switch_sweep.py scripts/gainlaw.py scripts/headroo
 
 # DATASHEET CURVES AND MODEL RECORDS
 # matplotlib draws the curves; it is needed here only, not by the sign-off.
-plots: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
+plots: $(NETLISTS)
 	$(PYTHON) scripts/plots.py -o doc/plots
 
-model-sweep: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
+model-sweep: $(NETLISTS)
 	$(PYTHON) scripts/model_sweep.py -o doc/model_sweep.rst --plot doc/plots/hd3_swing.png
 
 results:
@@ -140,12 +139,8 @@ doc/layout.png: layout/plot.py $(GDS)
 # EXTRACTION
 # Magic's netlist of each cell from signoff, with its repeated fingers and units folded into m,
 # which the sign-off configurations simulate in place of the schematics.
-extract: build/extracted/pfd_core_folded.spice $(LEAF_NETLISTS)
+extract: $(NETLISTS)
 
-build/extracted/pfd_core_folded.spice: layout/merge.py build/layout/pfd_core.gds
-	signoff extract signoff/pfd_core.toml pfd_core -D folded= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/merge.py build/extracted/pfd_core.spice -o $@
-
-$(LEAF_NETLISTS): build/extracted/%_folded.spice: layout/merge.py build/layout/%.gds
+$(NETLISTS): build/extracted/%_folded.spice: layout/merge.py build/layout/%.gds
 	signoff extract signoff/$*.toml $* -D folded= > build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/$*.spice -o $@

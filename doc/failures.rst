@@ -525,3 +525,14 @@ starts, loads it and deletes it, and the three leaves' faults are built at the s
 KLayout deleted the file that another was loading. Every KLayout run of the Makefile now has a
 temporary folder of its own under build/tmp. The three leaves drawn at once with make -j4 then
 drew the same shapes as before.
+
+Drawing slips in the first cut of pfd_bias
+------------------------------------------
+
+Two slips of the shared drawing code showed up in the first cut of pfd_bias. A lone gate at
+L = 0.13 um got a Metal1 bar of 0.078 um2, under Metal1's least area of 0.09 um2, and DRC failed.
+turned() sorted the shapes of a turned rppd by their bottom edge, which the turn left 3e-15 um
+apart, so the heads came back right to left and LVS found sk shorted to vss. The first cut mended
+both in its own script. layout/draw.py now gives a lone gate's Metal1 bar 0.4 um at least and
+rounds the bottoms before it sorts, and the script's own mends are gone. The four cells draw the
+same shapes on every layer as before (KLayout XOR), and the three leaves pass DRC and LVS.

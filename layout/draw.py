@@ -86,6 +86,7 @@ def riser(net, x, y1, y2, width=0.8):
 
 def pin(net, level, x1, y1, x2, y2):
     layer = METAL[level][0]
+    x1, x2 = reflected(x1, x2)
     x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
     top.shapes(ly.layer(layer, 2)).insert(db.DBox(x1, y1, x2, y2))
     top.shapes(ly.layer(layer, 25)).insert(db.DText(net, grid((x1 + x2) / 2), grid((y1 + y2) / 2)))
@@ -155,7 +156,8 @@ def mos_row(kind, length, finger, units, x0, y0, over, under, tap_net, span, spa
             left, right = min(left, gates[0].left), max(right, gates[0].right)
         if source is None:
             left, right = strips[0].left, strips[-1].right
-        box(METAL[1], left, y0 - 0.56, right, y0 - 0.30)
+        wide = 0.2 if len(gates) == 1 else 0  # a lone short gate's Metal1 bar 0.4 um, for Metal1's least area
+        box(METAL[1], min(left, centres[0] - wide), y0 - 0.56, max(right, centres[0] + wide), y0 - 0.30)
 
         if source is None:
             # dummy: gate, source and drain joined and taken to the tap

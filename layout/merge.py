@@ -3,12 +3,11 @@
 
 Magic extracts every gate finger, resistor unit and MIM unit as its own instance, about 1,000 in
 pfd_core and 60 transistors in pfd_bias, and each PSP instance costs a full model evaluation in
-every time step. Instances of one
-model with the same nodes and the same parameters (width, length, junction areas and perimeters)
-are electrically the same device repeated, so they become one instance with m, which the kit's
-models multiply. A MOS instance whose drain and source are listed the other way round is turned
-so that it can join its group, with its areas and perimeters turned with it. Parasitic capacitors
-and every other line pass through unchanged.
+every time step. Instances of one model with the same nodes and the same parameters (width,
+length, junction areas and perimeters) are electrically the same device repeated, so they become
+one instance with m, which the kit's models multiply. A MOS instance whose drain and source are
+listed the other way round is turned so that it can join its group, with its areas and
+perimeters turned with it. Parasitic capacitors and every other line pass through unchanged.
 """
 
 import argparse

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import (METAL, POLY, box, interdigitated, mos_row, pin, place, riser, row_width, shapes_of, track,  # noqa: E402
+from draw import (METAL, box, interdigitated, mos_row, pin, place, riser, row_width, shapes_of, track,  # noqa: E402
                   turned, vias)
 
 # DEVICE SIZES
@@ -60,9 +60,6 @@ def group(kind, length, finger, units, x0, y0, over, rails, span, spans):
         params = {"w": draw.um(fingers * finger), "l": draw.um(length), "ng": str(fingers)}
         cell = draw.ly.create_cell(kind, "SG13_dev", params)
         strips = [s for s in shapes_of(cell, METAL[1], left, y0) if s.height() > finger / 2]
-        if fingers == 1:  # a lone short gate's bar is under Metal1's least area
-            g = shapes_of(cell, POLY, left, y0)[0].center().x
-            box(METAL[1], g - 0.2, y0 - 0.56, g + 0.2, y0 - 0.30)
         for i, s in enumerate(strips):
             bottom = y0 + rails[over.index(source if i % 2 == 0 else drain)][0]
             if bottom > s.top:
@@ -73,7 +70,7 @@ def group(kind, length, finger, units, x0, y0, over, rails, span, spans):
 def resistor(w, length, x, y):
     """An rppd lying along x from x to x + length; returns its heads' Metal1, left first."""
     cell = place("rppd", {"w": draw.um(w), "l": draw.um(length)}, x + length, y, 90)
-    return sorted(turned(cell, METAL[1], x + length, y), key=lambda head: head.left)
+    return turned(cell, METAL[1], x + length, y)
 
 
 def landing(net, head, to):

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import METAL, box, place, pin, reflected, shapes_of, stack, um, vias  # noqa: E402
+from draw import METAL, box, place, pin, shapes_of, stack, um, vias  # noqa: E402
 
 # DEVICE SIZES
 # Keep these equal to cells/pfd_couple.sp.
@@ -26,11 +26,6 @@ RES_Y = 3.5
 ISLAND = (RES_Y + RES_L + 1.4, RES_Y + RES_L + 3.4)
 CAP_Y = ISLAND[1] + 1.6 - CAP_L
 TOP = CAP_Y + CAP_L + PLATE_EDGE
-
-
-def mirrored_pin(net, level, x1, y1, x2, y2):
-    x1, x2 = reflected(x1, x2)
-    pin(net, level, x1, y1, x2, y2)
 
 
 def half(signal, gate):
@@ -61,11 +56,11 @@ def half(signal, gate):
     plate = shapes_of(cap, METAL[6], x_cap, CAP_Y)[0]
     box(METAL[6], plate.right - 1.0, ISLAND[0], CENTRE - 0.82, ISLAND[1])
     box(METAL[3], CENTRE - 1.6, ISLAND[1], CENTRE - 0.6, TOP)
-    mirrored_pin(gate, 3, CENTRE - 1.6, TOP - 1.0, CENTRE - 0.6, TOP)
+    pin(gate, 3, CENTRE - 1.6, TOP - 1.0, CENTRE - 0.6, TOP)
 
     # input on the bottom plate's outer edge
     middle = CAP_Y + CAP_L / 2
-    mirrored_pin(signal, 5, 0, middle - 3, 1.0, middle + 3)
+    pin(signal, 5, 0, middle - 3, 1.0, middle + 3)
 
 
 draw.start("pfd_couple")

@@ -22,9 +22,8 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-EXTRACTED = ROOT / "build/extracted/pfd_core_folded.spice"
-LEAVES = ["pfd_couple", "pfd_cmsense", "pfd_bias"]
-EXTRACTED_LEAVES = [ROOT / f"build/extracted/{cell}_folded.spice" for cell in LEAVES]
+EXTRACTED = {cell: ROOT / f"build/extracted/{cell}_folded.spice"
+             for cell in ["pfd_core", "pfd_couple", "pfd_cmsense", "pfd_bias"]}
 OPEN_LOOP = [
     f".include {ROOT}/benches/harness.inc",
     "vsigp sigp 0 0.9",
@@ -60,7 +59,7 @@ CORE = "extracted cells"
 def extracted_header(corner):
     """The corner's models with the extracted netlist of every cell in place of its schematic."""
     lines = [line for line in header(corner) if "/cells/" not in line]
-    lines += [f".include {EXTRACTED}"] + [f".include {path}" for path in EXTRACTED_LEAVES]
+    lines += [f".include {path}" for path in EXTRACTED.values()]
     return lines + [f".include {ROOT}/cells/pomflashdriver.sp"]
 
 
@@ -197,7 +196,7 @@ def main():
     if arguments.schematic_core:
         CORE = "schematic core"
     else:
-        for cell, path in zip(["pfd_core"] + LEAVES, [EXTRACTED] + EXTRACTED_LEAVES):
+        for cell, path in EXTRACTED.items():
             if not path.exists():
                 sys.exit(f"plots: {path} is missing; run make extract first")
             if ports(path, cell) != ports(ROOT / f"cells/{cell}.sp", cell):

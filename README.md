@@ -79,7 +79,8 @@ configuration in signoff/) of commit 1d076a2 on 8 cores. Its cells, benches and 
 configurations are those of this commit, and its layout scripts draw the same shapes (KLayout
 XOR of every layer). Every bench simulates the extracted netlists of all four cells, each
 folded by layout/merge.py.
-model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's analog configuration's row on the extracted core alone.
+model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's
+analog configuration's row on the extracted core alone.
 Every row of the specification is met at every corner and temperature, and the four planted
 circuit faults and the layout fault are caught. signoff/pfd_core.toml and the three leaves'
 configurations end SIGNOFF PASS, and signoff/pomflashdriver.toml ends SIGNOFF OPEN, with one own
