@@ -4,21 +4,44 @@ CELLS := $(wildcard cells/*.sp)
 DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 NETLISTS := $(DRAWN:%=build/extracted/%_folded.spice)
-PYTHON ?= python3
 export PDK ?= ihp-sg13g2
+
+# PYTHON
+# numpy and pytest live in a virtual environment under build/, because Debian's python3 refuses
+# installs into itself. Its bin/ leads the path, so the benches' python3 posts find them too.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+$(VENV)/plot: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
 
 .PHONY: all tt test headroom budget extract plots model-sweep results signoff crossed clean
 
 # NETLIST CHECK
 # Every cell and the top level must load and reach an operating point at tt, with every cell
 # drawn and extracted.
-all: build/netlist.ok
+all: build/netlist.ok build/rtl/pfc_encoder.vvp
 
-build/netlist.ok: $(CELLS) benches/harness.inc benches/cm_op.sp $(NETLISTS)
+build/netlist.ok: $(VENV)/ready $(CELLS) benches/harness.inc benches/cm_op.sp $(NETLISTS)
 	@mkdir -p build
 	signoff sim $(CONFIG) cm_op --corner tt --samples 0 > build/netlist.log 2>&1 || { cat build/netlist.log; exit 1; }
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
 	touch $@
+
+# ENCODER
+# Icarus compiles the encoder's RTL for the channel's benches, which run it inside ngspice
+# through d_cosim.
+build/rtl/pfc_encoder.vvp: rtl/pfc_encoder.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # MAIN JOB
 # Every bench runs even where a row misses, and the misses are listed at the end. A bench that
@@ -34,36 +57,36 @@ tt: all
 	if [ -n "$$missed" ]; then echo "tt: rows missed in:$$missed (see signoff/pending)"; else echo "tt: every row met"; fi; \
 	if [ -n "$$broken" ]; then echo "tt: benches that failed to run:$$broken"; exit 1; fi
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 # HEADROOM TABLES
 headroom: doc/headroom.rst doc/headroom_dc_coupled.rst
 
-doc/headroom.rst: scripts/headroom.py $(CELLS) benches/harness.inc
+doc/headroom.rst: scripts/headroom.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/headroom.py -o $@
 
-doc/headroom_dc_coupled.rst: scripts/headroom.py $(CELLS) benches/harness.inc
+doc/headroom_dc_coupled.rst: scripts/headroom.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/headroom.py --gate-cm 0.9 --corner ss_cold --corner ff_hot -o $@
 
 # GAIN BUDGET
 budget: doc/gain_budget.rst doc/gain_law.rst
 
-doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/harness.inc
+doc/gain_budget.rst: scripts/gainbudget.py scripts/headroom.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/gainbudget.py -o $@
 
 # Every code at every locked corner and three temperatures, three ngspice runs at once.
 .PHONY: gain-law
 gain-law: doc/gain_law.rst
 
-doc/gain_law.rst: scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+doc/gain_law.rst: scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/gainlaw.py -j 3 -o $@
 
 # POWER-DOWN BRANCHES
 .PHONY: pd-branches
 pd-branches: doc/pd_branches.rst
 
-doc/pd_branches.rst: scripts/pd_branches.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+doc/pd_branches.rst: scripts/pd_branches.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/pd_branches.py -o $@
 
 # ATTENUATOR SWITCH SWEEP
@@ -72,18 +95,18 @@ doc/pd_branches.rst: scripts/pd_branches.py scripts/headroom.py scripts/rst.py $
 .PHONY: switch-sweep
 switch-sweep: doc/switch_sweep.rst
 
-doc/switch_sweep.rst: scripts/switch_sweep.py scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc
+doc/switch_sweep.rst: scripts/switch_sweep.py scripts/gainlaw.py scripts/headroom.py scripts/rst.py $(CELLS) benches/harness.inc | $(VENV)/ready
 	$(PYTHON) scripts/switch_sweep.py -j 3 -o $@
 
 # DATASHEET CURVES AND MODEL RECORDS
 # matplotlib draws the curves; it is needed here only, not by the sign-off.
-plots: $(NETLISTS)
+plots: $(NETLISTS) $(VENV)/plot
 	$(PYTHON) scripts/plots.py -o doc/plots
 
-model-sweep: $(NETLISTS)
+model-sweep: $(NETLISTS) $(VENV)/plot
 	$(PYTHON) scripts/model_sweep.py -o doc/model_sweep.rst --plot doc/plots/hd3_swing.png
 
-results:
+results: $(VENV)/ready
 	$(PYTHON) scripts/results.py -o doc/results.rst
 
 # CROSSED CORNERS
@@ -141,6 +164,6 @@ doc/layout.png: layout/plot.py $(GDS)
 # which the sign-off configurations simulate in place of the schematics.
 extract: $(NETLISTS)
 
-$(NETLISTS): build/extracted/%_folded.spice: layout/merge.py build/layout/%.gds
+$(NETLISTS): build/extracted/%_folded.spice: layout/merge.py build/layout/%.gds | $(VENV)/ready
 	signoff extract signoff/$*.toml $* -D folded= > build/layout/extract_$*.log 2>&1 || { cat build/layout/extract_$*.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/$*.spice -o $@

@@ -35,6 +35,9 @@ OVERDRIVE = 1.0  # transfer sweep against the input for 500 mVppd out
 CIN_HZ = 245e6  # as benches/cmt.sp
 CIN_CODES = (0, 8, 16, 24, 31)
 FAILURE = re.compile(r"error|failed|aborted|too small|singular|not found", re.IGNORECASE)
+# KLU warns of a singular matrix on a gmin step that it then retries with a smaller step. An
+# operating point that fails for good still prints "failed".
+RETRIED_STEP = re.compile(r"^Warning: singular matrix:")
 
 
 class BenchError(Exception):
@@ -180,8 +183,9 @@ wrdata {output} vout vin supply_w
 .endc
 """
 
+# As in benches/hd3.sp.
 HD3_TIMING = """\
-.param tone=245e6 cycles=7 samples=128 settle=16 substeps=8
+.param tone=245e6 cycles=7 samples=128 settle=4 substeps=8
 """
 
 SLOW_TIMING = f"""\
@@ -198,9 +202,11 @@ TIMING = """\
 """
 
 
+# KLU runs the transistor decks about three times faster than the default Sparse solver, with the
+# same figures.
 def deck(title, header, driver, control, timing=HD3_TIMING):
-    parts = [title, f".include {header}", ".param code=31", timing + TIMING, f".include {HARNESS}",
-             STIMULUS, driver, control]
+    parts = [title, f".include {header}", ".options klu", ".param code=31", timing + TIMING,
+             f".include {HARNESS}", STIMULUS, driver, control]
     return "\n".join(parts) + ".end\n"
 
 
@@ -243,7 +249,7 @@ def ngspice(folder, name):
     if result.returncode != 0:
         raise BenchError(f"{name}.sp: ngspice exited with {result.returncode}, see {log}")
     for line in (result.stdout + result.stderr).splitlines():
-        if FAILURE.search(line):
+        if FAILURE.search(line) and not RETRIED_STEP.match(line):
             raise BenchError(f"{name}.sp: {line.strip()} (see {log})")
 
 

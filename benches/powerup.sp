@@ -19,6 +19,9 @@ xdut inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd 0 pomflashdriver
 .include ../cells/pfd_bias.sp
 .include ../cells/pomflashdriver.sp
 
+* KLU runs this deck about four times faster than the default Sparse solver, with the same figures.
+.options klu
+
 .control
 * GATE TIME CONSTANT AND CODE-0 GAIN
 * Code 0 hangs every attenuator unit on the gates, so its time constant is the longest of any

@@ -536,3 +536,97 @@ apart, so the heads came back right to left and LVS found sk shorted to vss. The
 both in its own script. layout/draw.py now gives a lone gate's Metal1 bar 0.4 um at least and
 rounds the bottoms before it sorts, and the script's own mends are gone. The four cells draw the
 same shapes on every layer as before (KLayout XOR), and the three leaves pass DRC and LVS.
+
+Flash channel
+=============
+
+The notes below come from the first cut of the flash channel at tt, run through ``signoff sim`` of
+signoff/pomflashchannel.toml or of a development configuration with the same corner.
+
+Midpoint amplifier connected for positive feedback
+--------------------------------------------------
+
+The first ladder had the midpoint amplifier's inputs the wrong way round. tap0 sat at 1.10 V and the
+full scale came out at 150 mV (ladder bench, operating point).
+
+Fix: tap16 goes to the mirror's diode side of the amplifier.
+
+Midpoint loop with 17 degrees of margin
+---------------------------------------
+
+The midpoint amplifier drives the whole string and its 33 pF of tap decoupling. Its output device
+gave 0.14 mS, so the output pole fell below the 1.06 MHz crossover and the Tian probe read 17 degrees
+at tt.
+
+Fix: a Miller two-stage, with a 120/1 um output device at 36 uA, a 1 uA tail and 5.3 pF of Miller
+capacitance. The probe reads 68 degrees at tt and at least 64 degrees at every corner.
+
+Full-scale loop at 53 degrees at ff_cold
+----------------------------------------
+
+The full-scale amplifier's mirror pole sits near 30 MHz, too close to the crossover at ff_cold.
+
+Fix: the gate-line capacitance doubled to 3.7 pF, for 65 degrees at ff_cold.
+
+Fixed sink 1.5 times too large at ss_cold
+-----------------------------------------
+
+A 24/2 um sink copying the vbl diode of L = 1 um carried 94 uA at ss_cold. The two lengths do not
+scale alike.
+
+Fix: the sink uses the diode's own length (12/1 um) and carries 61 to 64 uA over the corners.
+
+Midpoint 1.3 mV off at ss_hot
+-----------------------------
+
+The midpoint amplifier's loads and its output device ran at different current densities, so its
+systematic offset grew at ss_hot.
+
+Fix: the loads became 2/1 um devices at the output device's density, for -0.4 mV at ss_hot.
+
+Sense resistors loaded the flash input with 6.8 fF
+--------------------------------------------------
+
+The common-mode sense first used rhigh of 0.5 by 143 um. The kit's model puts half of a resistor's
+capacitance at each end, so each flash input saw 6.8 fF.
+
+Fix: 0.5 by 60 um (195 kOhm at tt), 2.9 fF a side, into 0.5 pF.
+
+Clock tree too slow
+-------------------
+
+The first tree gave 363 ps from clk to the strobes with 90 ps edges. Versions 1.5 and 2 times larger
+sharpened the strobes to 58 to 70 ps but drew 127 to 210 uA more.
+
+Fix: the tree was scaled up three times, for 217 to 238 ps of delay at tt, and the larger versions
+were dropped for their current.
+
+A node named vdd past the hundredth of an instance line
+-------------------------------------------------------
+
+The first channel netlist ran with every driver node at 0 V. ngspice 45 reads a node of an instance
+line that stands past about the hundredth place and shares its name with a .param (here vdd, which
+the sign-off header defines) as that parameter. The flash's instance has over 220 nodes, so its
+supply became the literal node ``{vdd}`` and floated. A deck of 98 dummy ports reproduced it.
+
+Fix: pfc_flash takes its supplies first, and the channel benches call their supply node ``supply``
+(scripts/channel_netlist.py).
+
+The encoder ran once a process
+------------------------------
+
+The first conversion deck measured the ladder's full scale with an operating point and the driver's
+gain with an ac analysis before its transient. Icarus inside d_cosim runs one simulation a process
+("This VVP simulation has already run and can not be reused"), so the transient had no encoder.
+
+Fix: the conv bench is a command that runs two decks, one for the scale without the encoder and
+one for the record.
+
+The capture clock read from a port's name
+-----------------------------------------
+
+The encoder's bridge took its clock from ``xdut.xflash.capture``. That node is a port of pfc_flash,
+so inside the channel it is called ``xdut.capture``, and the bridge made a new floating node of the
+other name. Every code read 0 (conv bench at tt, 14 CPU-minutes).
+
+Fix: the bridge reads ``xdut.capture``.

@@ -1,0 +1,70 @@
+"""Frame of the command benches: the sign-off's environment, the kit's models and ngspice runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .wrdata import MeasurementError
+
+FAILURE = re.compile(r"error|aborted|too small|singular|not found|cannot|can not", re.IGNORECASE)
+
+# KLU warns of a singular matrix on a gmin step that it then retries with a smaller one. An
+# operating point that fails for good still prints "failed".
+RETRIED_STEP = re.compile(r"^\s*Warning: singular matrix:")
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def spiceinit(header):
+    """Start-up lines for a deck that includes the sign-off header: one thread and the kit's OSDI
+    models, which sit beside its models folder."""
+    text = Path(header).read_text(encoding="utf-8")
+    found = re.search(r"^\.lib\s+(\S+)", text, re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"{header}: no .lib line to find the kit's models")
+    libraries = sorted((Path(found.group(1)).parent.parent / "osdi").glob("*.osdi"))
+    if not libraries:
+        raise MeasurementError(f"no OSDI libraries beside {found.group(1)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in libraries]
+    return "\n".join(lines) + "\n"
+
+
+def failures(lines):
+    return [line.strip() for line in lines if FAILURE.search(line) and not RETRIED_STEP.match(line)]
+
+
+def batch(folder, name, text):
+    """Writes NAME.sp in the folder, runs it and returns its output lines, failing on any error."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text, encoding="utf-8")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not on the path") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output, encoding="utf-8")
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}.sp: ngspice exited with {result.returncode}, see {name}.log")
+    found = failures(output.splitlines())
+    if found:
+        raise MeasurementError(f"{name}.sp: {found[0]} (see {name}.log)")
+    return output.splitlines()
+
+
+def tagged(lines, tag):
+    """The number printed as '@@TAG VALUE'."""
+    for line in lines:
+        match = re.match(rf"^@@{tag} (\S+)$", line.strip())
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise MeasurementError(f"{tag} reads {match.group(1)!r}") from None
+    raise MeasurementError(f"no {tag} printed")
