@@ -1,5 +1,7 @@
 CONFIG := signoff/pomflashdriver.toml
 BENCHES := hd3 ac cmt cm cm_op cmloop noise offset startup step pd powerup model
+CHANNEL := signoff/pomflashchannel.toml
+CHANNEL_BENCHES := conv thresholds trim decide cmpnoise cin ladder clock
 CELLS := $(wildcard cells/*.sp)
 DRAWN := pfd_core pfd_couple pfd_cmsense pfd_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
@@ -36,6 +38,13 @@ build/netlist.ok: $(VENV)/ready $(CELLS) benches/harness.inc benches/cm_op.sp $(
 	grep -q "^cm_op tt: cm_err_mv=" build/netlist.log || { cat build/netlist.log; exit 1; }
 	touch $@
 
+# CHANNEL NETLISTS
+# The flash's and the channel's structural netlists and the benches' trim harness are written by
+# one script, because they carry 31 comparators with six trim pins each.
+.PHONY: netlists
+netlists:
+	$(PYTHON) scripts/channel_netlist.py
+
 # ENCODER
 # Icarus compiles the encoder's RTL for the channel's benches, which run it inside ngspice
 # through d_cosim.
@@ -44,12 +53,14 @@ build/rtl/pfc_encoder.vvp: rtl/pfc_encoder.sv
 	iverilog -g2012 -o $@ $<
 
 # MAIN JOB
-# Every bench runs even where a row misses, and the misses are listed at the end. A bench that
-# fails without a missed row (a crash, a failed measurement) stops the job with an error.
+# Every bench of the driver and of the channel runs even where a row misses, and the misses are
+# listed at the end. A bench that fails without a missed row (a crash, a failed measurement)
+# stops the job with an error.
 tt: all
 	@missed=""; broken=""; \
-	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1; status=$$?; \
+	for run in $(BENCHES:%=$(CONFIG):%) $(CHANNEL_BENCHES:%=$(CHANNEL):%); do \
+	  config=$${run%%:*}; bench=$${run##*:}; \
+	  signoff sim $$config $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1; status=$$?; \
 	  cat build/tt_$$bench.log; \
 	  if grep -q "^row .*missed" build/tt_$$bench.log; then missed="$$missed $$bench"; \
 	  elif [ $$status -ne 0 ]; then broken="$$broken $$bench"; fi; \

@@ -22,16 +22,19 @@ COMMON_MODE = 0.65
 SOURCE_OHM = 9.3e3
 SOURCE_FF = 10.0
 
-# Windows and steps resolve a trip point to 1/32 LSB. The search's last two codes trip within a
-# step (at most LSB/6) of the threshold, so their window is half an LSB.
-WINDOW = 4 * LSB
-STEPS = 8
+# The trip points before the trim are resolved to 1/8 LSB within 8 LSB of their thresholds, four
+# times the offset sigma of the first cut, and the search's last two to 1/16 LSB. Those two trip
+# within a step (at most LSB/6) of the threshold, so their window is half an LSB.
+WINDOW = 8 * LSB
+STEPS = 7
 FINAL_WINDOW = LSB / 2
-FINAL_STEPS = 5
+FINAL_STEPS = 4
 
-# One decision a run: the operating point tracks the level, the clock pin rises at 0.2 ns, and
-# q is read at 0.9 ns, past the clock buffers and the 350 ps decision budget.
-TRAN = "tran 2p 0.9n 0 10p"
+# One decision a run: the operating point tracks the level, the clock pin rises at 0.2 ns, the
+# strobes about 0.24 ns later, and q is read 0.8 ns after them, because a decision within 1/32 LSB
+# of the trip point takes over 0.5 ns. Outputs still between the rails then are counted (one of
+# 899 decisions at tt).
+TRAN = "tran 2p 1.25n 0 10p"
 CLOCK_DELAY = "0.2n"
 
 

@@ -630,3 +630,125 @@ so inside the channel it is called ``xdut.capture``, and the bridge made a new f
 other name. Every code read 0 (conv bench at tt, 14 CPU-minutes).
 
 Fix: the bridge reads ``xdut.capture``.
+
+Comparator mirrors off by a third
+---------------------------------
+
+The comparator's first sinks and the bias cell's copies had unequal widths, and carried about a
+third more or less than their ratio. The kit's threshold moves about 25 mV between 2 um and 20 um
+devices.
+
+Fix: every mirror of the comparator and of pfc_bias is built of equal unit devices with m.
+
+Trim on a reset node
+--------------------
+
+The first trim hung its current on one plate's reset node. rp - rn jumped 46 mV at the strobe, and
+resetting the plates through the trim's 3 kOhm resistor slowed their tracking to a 190 ps time
+constant, which left memory of the previous level.
+
+Fix: the trim current goes into one source of the preamplifier behind 10 kOhm, and the plates reset
+straight to vbr.
+
+Reference followers kicked by the clock
+---------------------------------------
+
+Clock feedthrough pushed the reference followers up, and they recovered slowly and differently on
+each side. Comparators 1 and 31 were compressed by up to 4 LSB.
+
+Fix: 30 fF on each reference follower's output, and make-before-break switching from the signal to
+the reference followers.
+
+Plate release delayed by an NMOS partner
+----------------------------------------
+
+An NMOS beside each PMOS reset switch held the latch-side plate until the signal switch had opened,
+and left -8 mV on the plates.
+
+Fix: the NMOS is gone, and a half-size dummy on each plate takes back the PMOS's clock feedthrough.
+
+Static trim against a rising signal
+-----------------------------------
+
+Without a short across the preamplifier's outputs, the static trim reached the latch five times
+stronger than the still-rising signal, 10 mV a step instead of 2.
+
+Fix: the preamplifier's outputs are shorted until the plates have settled, so the signal, the trim
+and its own offset start together.
+
+Latch driven from the plates
+----------------------------
+
+A StrongARM driven straight from the plates turned its common-mode kick into plus or minus 2.5 LSB
+of compression.
+
+Fix: the degenerated preamplifier stays between the plates and the latch.
+
+Unequal loads on the latch's outputs
+------------------------------------
+
+NAND gates on the StrongARM's outputs loaded them differently with the held state and biased the
+next decision by more than 1.5 mV. Weak reset devices also left the latch's nodes 14 mV apart at
+the next strobe, about 1 LSB of memory.
+
+Fix: two equal inverters on the outputs, a write-style latch for q, and full-size resets.
+
+Trim bits falling with the code
+-------------------------------
+
+Bit 4 weighed 10 % less than 16 units because of the 1 kOhm pin source and a 20 kOhm isolation
+resistor, which left no margin in the carries.
+
+Fix: 6 kOhm of degeneration, a smaller unit current and 10 kOhm of isolation. Every carry is now
+positive by at least 0.5 mV (trim bench at tt).
+
+Decision time at LSB/64
+-----------------------
+
+The comparator decides in 519 ps at LSB/64 of overdrive against the 350 ps target (decide bench at
+tt), 386 to 398 ps at LSB/4 and 350 to 363 ps at 1 LSB. The latch fires about 120 ps after the
+strobe and regenerates with a time constant near 40 ps at its mid-rail plateau, and sizing sweeps of
+the latch gained no more. The offset before trim, about 2 LSB sigma over four samples of
+comparators 1, 16 and 31, is mostly the latch's own, because the latch sees only about 0.38 V/V of
+the input when it fires. A longer latch pair made the offset worse. Both stay open
+(signoff/pending), since the two pull against each other and against the power.
+
+Equal follower currents
+-----------------------
+
+The trim bench at tt reads comparator 1 0.43 LSB above its threshold and comparator 31 0.47 LSB
+below, so the trip points are compressed by about 3 %. The operating point at comparator 1's trip
+point showed the 12 uA signal followers 20.5 mV (p side) and 22.1 mV (n side) under the 8 uA
+reference followers, so each plate moves about 21 mV at the trip point, differently on each side.
+Giving the reference followers the signal followers' 12 uA made it worse, 0.54 and -0.58 LSB (trim
+bench), so the level shift is not the cause and the 8 uA stayed. The compression is open, and the
+conv bench reads no code error at tt with it.
+
+Trip points read before the decision
+------------------------------------
+
+The first thresholds runs read q 0.7 ns after the clock pin rose, about 0.46 ns after the strobes,
+and 557 of 930 outputs were still between the rails, because a decision within 1/32 LSB of the trip
+point takes over 0.5 ns. The residual read 0.141 LSB.
+
+Fix: q is read 0.8 ns after the strobes, and outputs still undecided then are counted and printed.
+The 1.0 ns read gave no undecided output and a residual of 0.078 LSB at tt, at 12.6 CPU-minutes a
+run, too long for four runs.
+
+KLU's retried gmin steps read as failures
+-----------------------------------------
+
+On the first KLU runs the model bench stopped at ss_hot, ff_cold and ff_hot. benches/model.py
+stopped on any line matching "singular", and KLU prints "Warning: singular matrix: check node" on
+gmin steps that it rejects and retries. Sparse prints none, and both finish with the same figures.
+
+Fix: that warning alone is passed over (benches/model.py and pfdmeas/bench.py). A stepping failure
+prints "stepping failed" and still stops the bench.
+
+CPU time grows with the machine's load
+--------------------------------------
+
+The same Sparse ac deck took about 79 s a run in a whole sign-off on a loaded machine and 20 to 42 s
+at a load of 4. The driver's CPU time before and after KLU (176.9 and 34.3 minutes in two whole
+runs) was therefore measured at different loads, and single runs of the old and new decks side by
+side at one corner give the fair ratios: ac 20.4 to 3.0 s at tt, cm 281 to 52 s, hd3 86 to 8 s.

@@ -1,5 +1,6 @@
 """Frame of the command benches: the sign-off's environment, the kit's models and ngspice runs."""
 
+import math
 import os
 import re
 import subprocess
@@ -68,3 +69,22 @@ def tagged(lines, tag):
             except ValueError:
                 raise MeasurementError(f"{tag} reads {match.group(1)!r}") from None
     raise MeasurementError(f"no {tag} printed")
+
+
+def indexed(lines, tag):
+    """Finite numbers printed as '@@TAG INDEX VALUE', by index."""
+    pattern = re.compile(rf"^@@{tag} (\d+) (\S+)$")
+    values = {}
+    for line in lines:
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        index = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{tag} {index} reads {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{tag} {index} reads {value}")
+        values[index] = value
+    return values

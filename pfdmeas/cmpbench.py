@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench import environment, indexed, spiceinit  # noqa: F401 (environment serves the benches)
 from .trim import NgspiceComparators, Pipe
 from .wrdata import MeasurementError, read_columns
 
@@ -23,26 +24,6 @@ SOURCE_FF = 10.0
 # decision near the threshold takes about 0.65 ns at ss_cold.
 STROBE = 0.2e-9
 TRAN = "tran 2p 1.2n 0 10p"
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
-def spiceinit(header):
-    # The kit's compact models are OSDI libraries beside its models folder.
-    text = Path(header).read_text(encoding="utf-8")
-    found = re.search(r"^\.lib\s+(\S+)", text, re.MULTILINE)
-    if not found:
-        raise MeasurementError(f"{header}: no .lib line to find the kit's models")
-    libraries = sorted((Path(found.group(1)).parent.parent / "osdi").glob("*.osdi"))
-    if not libraries:
-        raise MeasurementError(f"no OSDI libraries beside {found.group(1)}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in libraries]
-    return "\n".join(lines) + "\n"
 
 
 def trims(k):
@@ -97,20 +78,6 @@ def comparators(pipe, vdd, common_mode=COMMON_MODE, ks=COMPARATORS, tran=TRAN):
         outputs=[f"q{k}" for k in ks], tran=tran, vdd=vdd, common_mode=common_mode)
 
 
-def set_levels(bank, levels, codes):
-    """The alter lines of NgspiceComparators.decide without its run."""
-    lines = []
-    for (positive, negative), level in zip(bank.levels, levels):
-        lines.append(f"alter {positive} dc = {bank.common_mode + level / 2:.9g}")
-        lines.append(f"alter {negative} dc = {bank.common_mode - level / 2:.9g}")
-    for bits, code in zip(bank.trims, codes):
-        magnitude = abs(int(code))
-        states = [code > 0] + [bool(magnitude >> bit & 1) for bit in reversed(range(5))]
-        for source, state in zip(bits, states):
-            lines.append(f"alter {source} dc = {bank.vdd if state else 0.0:.9g}")
-    return lines
-
-
 def step_lines(ks, waveforms):
     """Alter lines that give each comparator's series sources a differential waveform, a list of
     (time, volts) pairs, split half to each side."""
@@ -124,22 +91,13 @@ def step_lines(ks, waveforms):
 
 def read_values(lines, tag):
     """Values echoed as '@@TAG index value'."""
-    pattern = re.compile(rf"^@@{tag} (\d+) (\S+)$")
-    values = {}
-    for line in lines:
-        match = pattern.match(line.strip())
-        if match:
-            try:
-                values[int(match.group(1))] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{tag} {match.group(1)} reads {match.group(2)!r}") from None
-    return values
+    return indexed(lines, tag)
 
 
 def latch_inputs(pipe, bank, ks, levels, codes):
     """Differential voltage at each latch's input (the preamplifier's outputs) when the latch's
     clock rises past half the supply."""
-    lines = set_levels(bank, levels, codes) + [bank.tran]
+    lines = bank.alter_lines(levels, codes) + [bank.tran]
     half = bank.vdd / 2
     for index, k in enumerate(ks):
         lines += [f"meas tran at{index} when v(xc{k}.clkl)={half:.6g} rise=1",
@@ -243,7 +201,7 @@ def decisions(pipe, bank, ks, trips, sign, overdrive, late, folder):
     are those found after a decision the other way."""
     end = STROBE + PERIOD + (PERIOD - 30e-12 if late else 0.7e-9)
     path = Path(folder) / "decisions.txt"
-    lines = set_levels(bank, trips, [0] * len(ks))
+    lines = bank.alter_lines(trips, [0] * len(ks))
     lines += step_lines(ks, decision_waveforms(trips, sign, overdrive, late))
     lines += ["set wr_singlescale", "set wr_vecnames", f"tran 2p {end:.6g} 0 10p",
               f"wrdata {path} v(clk) " + " ".join(f"v(q{k})" for k in ks), "destroy all"]

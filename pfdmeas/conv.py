@@ -1,12 +1,9 @@
 """Held levels of the conversion record and the codes the channel gave them."""
 
-import math
-import re
-
+from .bench import indexed
 from .wrdata import MeasurementError
 
 CODES = 32
-CODE = re.compile(r"^@@code (\d+) (\S+)$")
 
 
 def order():
@@ -35,17 +32,7 @@ def level_pwl(codes, start_ns, period_ns, edge_ns):
 def read_codes(lines):
     """Codes printed as '@@code INDEX VALUE', one for each level of the record, in record order."""
     values = {}
-    for line in lines:
-        match = CODE.match(line.strip())
-        if not match:
-            continue
-        index = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"code {index} reads {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"code {index} reads {value}")
+    for index, value in indexed(lines, "code").items():
         if abs(value - round(value)) > 0.01:
             raise MeasurementError(f"code {index} reads {value}, between two codes")
         values[index] = int(round(value))

@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import failures
+from .bench import failures, indexed
 from .wrdata import MeasurementError
 
 MAGNITUDE_BITS = 5
 MAGNITUDE_MAX = 2**MAGNITUDE_BITS - 1
 SENTINEL = "@@end"
-DECISION = re.compile(r"^@@q (\d+) (\S+)$")
 
 
 # NGSPICE SESSION
@@ -71,19 +70,7 @@ class Pipe:
 
 
 def parse_decisions(lines, count, vdd):
-    values = {}
-    for line in lines:
-        match = DECISION.match(line.strip())
-        if not match:
-            continue
-        index = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"decision {index} reads {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"decision {index} reads {value}")
-        values[index] = value
+    values = indexed(lines, "q")
     missing = [index for index in range(count) if index not in values]
     if missing:
         raise MeasurementError(f"no decision printed for comparators {missing}")
@@ -119,7 +106,7 @@ class NgspiceComparators:
     def __len__(self):
         return len(self.levels)
 
-    def decide(self, levels, codes):
+    def alter_lines(self, levels, codes):
         lines = []
         for (positive, negative), level in zip(self.levels, levels):
             lines.append(f"alter {positive} dc = {self.common_mode + level / 2:.9g}")
@@ -131,6 +118,10 @@ class NgspiceComparators:
             states = [code > 0] + [bool(magnitude >> bit & 1) for bit in reversed(range(MAGNITUDE_BITS))]
             for source, state in zip(bits, states):
                 lines.append(f"alter {source} dc = {self.vdd if state else 0.0:.9g}")
+        return lines
+
+    def decide(self, levels, codes):
+        lines = self.alter_lines(levels, codes)
         lines.append(self.tran)
         for index, node in enumerate(self.outputs):
             lines.append(f"let decision = v({node})[length(time) - 1]")

@@ -17,6 +17,7 @@ CONFIGS = {
     "pfd_couple": "extracted cell",
     "pfd_cmsense": "extracted cell",
     "pfd_bias": "extracted cell",
+    "pomflashchannel": "extracted driver, schematic flash",
 }
 SOURCE = {"model_hd3": "model against extracted cells"}
 

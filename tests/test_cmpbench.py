@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from pfdmeas import cmpbench
+from pfdmeas.trim import NgspiceComparators
 from pfdmeas.wrdata import MeasurementError
 
 VDD = 1.2
@@ -111,15 +112,12 @@ def test_judge_fails_when_q_never_moves():
 
 # DECKS AND SESSIONS
 
-class Bank:
-    levels = [("vlp1", "vln1"), ("vlp16", "vln16")]
-    trims = [[f"vt1_{b}" for b in range(5, -1, -1)], [f"vt16_{b}" for b in range(5, -1, -1)]]
-    common_mode = 0.65
-    vdd = VDD
-
-
-def test_set_levels_writes_sign_and_magnitude():
-    lines = cmpbench.set_levels(Bank, [0.01, -0.02], [5, -16])
+def test_alter_lines_write_sign_and_magnitude():
+    bank = NgspiceComparators(
+        None, levels=[("vlp1", "vln1"), ("vlp16", "vln16")],
+        trims=[[f"vt1_{b}" for b in range(5, -1, -1)], [f"vt16_{b}" for b in range(5, -1, -1)]],
+        outputs=["q1", "q16"], tran="tran 1p 1n", vdd=VDD, common_mode=0.65)
+    lines = bank.alter_lines([0.01, -0.02], [5, -16])
     assert "alter vlp1 dc = 0.655" in lines and "alter vln1 dc = 0.645" in lines
     assert "alter vlp16 dc = 0.64" in lines and "alter vln16 dc = 0.66" in lines
     # +5: sign high, bits 2 and 0; -16: sign low, bit 4
