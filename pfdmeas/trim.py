@@ -136,20 +136,15 @@ class NgspiceComparators:
 # SEARCHES
 
 def trip_points(comparators, codes, low, high, steps):
-    """Bisection of every comparator's trip point at once, after checking that it lies in the window."""
+    """Bisection of every comparator's trip point at once. A trip point outside its window drives the
+    bisection to an end of it, so one that ends in the last step at either end is refused."""
     low = np.array(low, dtype=float)
     high = np.array(high, dtype=float)
     if np.any(low >= high):
         raise MeasurementError("a window's low end is not below its high end")
-    if steps < 1:
-        raise MeasurementError(f"{steps} bisection steps")
-
-    # WINDOW
-    below = np.array(comparators.decide(low, codes))
-    above = np.array(comparators.decide(high, codes))
-    outside = np.nonzero(below | ~above)[0]
-    if len(outside):
-        raise MeasurementError(f"trip points of comparators {outside.tolist()} lie outside their windows")
+    if steps < 2:
+        raise MeasurementError(f"{steps} bisection steps, at least 2 needed")
+    bottom, top = low.copy(), high.copy()
 
     # BISECTION
     for _ in range(steps):
@@ -157,6 +152,11 @@ def trip_points(comparators, codes, low, high, steps):
         decided = np.array(comparators.decide(middle, codes))
         high = np.where(decided, middle, high)
         low = np.where(decided, low, middle)
+
+    # WINDOW
+    outside = np.nonzero((low <= bottom) | (high >= top))[0]
+    if len(outside):
+        raise MeasurementError(f"trip points of comparators {outside.tolist()} lie outside their windows")
     return (low + high) / 2
 
 

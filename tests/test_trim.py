@@ -81,16 +81,23 @@ def test_out_of_range_ends_on_full_scale():
     assert list(codes) == [MAGNITUDE_MAX, -MAGNITUDE_MAX]
 
 
-def test_trip_outside_window_fails():
-    comparators = Comparators([0.0], [80e-3], [1e-3])
+@pytest.mark.parametrize("offset", [80e-3, -80e-3, WINDOW * (1 - 2**-9)])
+def test_trip_outside_window_fails(offset):
+    comparators = Comparators([0.0], [offset], [1e-3])
     with pytest.raises(MeasurementError, match="outside their windows"):
         trip_points(comparators, [0], [-WINDOW], [WINDOW], 8)
+
+
+def test_trip_inside_window_last_step():
+    comparators = Comparators([0.0], [WINDOW * (1 - 2**-5)], [1e-3])
+    assert trip_points(comparators, [0], [-WINDOW], [WINDOW], 8)[0] == pytest.approx(
+        WINDOW * (1 - 2**-5), abs=WINDOW / 2**8)
 
 
 def test_run_count():
     comparators = Comparators([0.0] * 3, [1e-3, -2e-3, 5e-3], [1.5e-3] * 3)
     run_search(comparators, steps=9, final_steps=6)
-    assert comparators.runs == (2 + 9) + 1 + 5 + 2 * (2 + 6)
+    assert comparators.runs == 9 + 1 + 5 + 2 * 6
 
 
 # LINEARITY
