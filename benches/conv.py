@@ -20,7 +20,7 @@ PERIOD_NS = 2.0  # 500 MS/s
 EDGE_NS = 0.03
 CLOCK_DELAY_NS = 1.0  # clk rises 1 ns after each level's edge
 READ_NS = 8.0  # a level's code sits on d from about 7.2 ns after its edge until 9.2 ns
-STOP_NS = START_NS + CODES * PERIOD_NS + READ_NS + 0.5
+STOP_NS = START_NS + (CODES - 1) * PERIOD_NS + READ_NS + 0.2  # just past the last read
 
 # KLU runs these decks several times faster than the default Sparse solver.
 COMMON = f"""\

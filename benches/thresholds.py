@@ -22,13 +22,14 @@ COMMON_MODE = 0.65
 SOURCE_OHM = 9.3e3
 SOURCE_FF = 10.0
 
-# The trip points before the trim are resolved to 1/8 LSB within 8 LSB of their thresholds, four
+# The trip points before the trim are resolved to 1/4 LSB within 8 LSB of their thresholds, four
 # times the offset sigma of the first cut, and the search's last two to 1/16 LSB. Those two trip
-# within a step (at most LSB/6) of the threshold, so their window is half an LSB.
+# within a step (0.12 to 0.15 LSB at every corner) of the threshold, so their window is a quarter
+# of an LSB.
 WINDOW = 8 * LSB
-STEPS = 7
-FINAL_WINDOW = LSB / 2
-FINAL_STEPS = 4
+STEPS = 6
+FINAL_WINDOW = LSB / 4
+FINAL_STEPS = 3
 
 # One decision a run: the operating point tracks the level, the clock pin rises at 0.2 ns, the
 # strobes about 0.24 ns later, and q is read 0.8 ns after them, because a decision within 1/32 LSB

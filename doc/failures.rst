@@ -752,3 +752,44 @@ The same Sparse ac deck took about 79 s a run in a whole sign-off on a loaded ma
 at a load of 4. The driver's CPU time before and after KLU (176.9 and 34.3 minutes in two whole
 runs) was therefore measured at different loads, and single runs of the old and new decks side by
 side at one corner give the fair ratios: ac 20.4 to 3.0 s at tt, cm 281 to 52 s, hd3 86 to 8 s.
+
+Codes read one level late
+-------------------------
+
+With the capture clock fixed, the conv bench at tt read every level's code as the code of the level
+before it (31 errors). The encoder registers d two falling edges after the capture, but d_cosim
+hands the Verilog's outputs to ngspice only at its next input event, here the capture clock's rising
+edge, 1 ns later. A deck of the encoder alone with a clock and one toggling q showed the same: d
+changed between 13.5 and 14.2 ns where the RTL registers it at 13 ns.
+
+Fix: the bench reads d 8 ns after each level's edge, inside the 7.2 to 9.2 ns in which it holds that
+level's code at tt.
+
+Trip points beyond the search's window
+--------------------------------------
+
+The first whole run of the channel gave no figure for the three mismatch samples of the thresholds
+bench: the bisection's window of 4 LSB about each threshold held every trip point at tt, but
+comparators 18, 5, 20, 21, 2 and 7 of the three samples tripped outside it, which the bench refuses
+rather than report a wrong offset.
+
+Fix: the window is 8 LSB, four times the first cut's offset sigma. Sample 1 then read offsets up to
+5.5 LSB, 2.04 LSB sigma, with the comparators beyond the trim's range left 2.25 LSB off.
+
+Whole run over 180 CPU-minutes
+------------------------------
+
+Two .ci/run runs on a clean clone, every configuration one after another on all eight cores, took
+174 CPU-minutes (3a4a1fb) and 187 (4880c64), the second failing the run's own limit of 180. The
+channel took 128 and 142 of them: 63 for the five conv runs and 68 for the four thresholds searches
+in the second. Each decision of the search starts from an operating point of the 31 comparators on
+the ladder, which took about 40 s with gmin stepping in a mismatch sample (41 s with KLU, 87 s with
+Sparse, no faster with nodesets on the latches), and one sample's search that had run past
+signoff's 30 minutes in the first run finished in the second. The same decks also took more CPU
+time in the second run, on a machine as loaded.
+
+Fix: the search takes 18 decisions instead of 21. The window of the last two codes is a quarter of
+an LSB instead of a half (their trip points lie within one step, 0.12 to 0.15 LSB, of the
+threshold), so three steps give the same 1/16 LSB, and the trip points before the trim are resolved
+to 1/4 LSB. The conv record ends 0.2 ns after its last read, and the sign-off runs on at most four
+cores. A search that starts each decision from the last operating point is open.

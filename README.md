@@ -1,5 +1,149 @@
 # pomflashdriver
 
+This project holds two blocks on IHP SG13G2 for one channel of a time-interleaved wireline ADC.
+pomflashdriver is the signed-off programmable-gain driver between the track-and-hold and a 5-bit
+flash. pomflashchannel carries it into the whole channel: the driver, 31 comparators with a
+6-bit offset trim each, the reference ladder, the clock buffers and a SystemVerilog encoder,
+converting at 500 MS/s. The channel is a first cut. Its locked rows run at every corner and its
+own rows at typical, its flash is simulated from the schematics, and its open items are in
+signoff/pending.
+
+## pomflashchannel
+
+The track-and-hold stays outside, so the channel's input is a held level from a 50 ohm source that
+changes every 2 ns with 30 ps edges. The driver settles within 0.75 ns, and the comparators sample
+1.0 ns after each edge plus the clock buffers' delay. Comparator k compares the driver's
+differential output with tap k − tap 32−k of one rppd ladder, so its threshold is (k − 16) LSB with
+1 LSB = 15.625 mV and a full scale of 500 mVppd. The 31 decisions form a thermometer code, and the
+encoder captures it on clk's falling edge, counts its ones in two stages and registers d[4:0].
+
+```
+ inp ─50Ω─┐                        flashp/flashn (pi wiring)      q31..q1
+ inn ─50Ω─┤ pomflashdriver ──────────────┬─► pfc_comparator 1 ─┐    ┌─────────────┐
+          │ g4..g0, pd                   ├─► ...               ├───►│ pfc_encoder │─► d[4:0]
+          └──────────────────────────────┴─► pfc_comparator 31 ┘    │ (RTL)       │
+  pfc_ladder: 32 rppd segments, 1 pF a tap, full scale          ▲   └──────▲──────┘
+              vcmref x 32/83.2, midpoint on the sensed input CM │          │
+  pfc_bias: irefl to the followers', reset and trim lines ──────┘          │
+  clk ─► pfc_clock ─► 31 strobes, capture clock ────────────────────────────┘
+```
+
+Each comparator buffers its input and its two references with NMOS source followers. While the
+strobe is low, the plates of two 21 fF MIMs follow the signal followers and their far plates sit at
+a reset level. The strobe's rising edge releases the far plates, which is the sampling instant,
+and the driven plates then move to the reference followers, so the plates carry the reference
+minus the sampled input. A degenerated preamplifier, a StrongARM latch and a latch for q follow.
+The driver's output sees only the followers' gates, about 3.5 fF a comparator in both clock
+phases, so the strobe no longer draws charge from it, and every latch decides near zero whatever
+its threshold. The trim pushes a current into one source of the preamplifier. Its unit is set in
+pfc_bias by an amplifier that holds vcmref across an rppd, so the step, unit current times the
+preamplifier's rppd degeneration, does not follow the sheet resistance. doc/comparator.rst records
+the trade against a directly sampled input and a static four-input pair.
+
+The ladder's full scale is vcmref times a ratio of 2 by 2 um rppd units. An amplifier holds vcmref
+across 83.2 units, and a PMOS copy of that current runs through the 32-unit string. A second
+amplifier moves the whole string so that its midpoint follows the common mode sensed at the
+flash's input through two 195 kOhm rhigh resistors, which keeps the gap between the input and the
+references near a millivolt.
+
+### Ports
+
+SPICE order of `pomflashchannel`: `inp inn vcmref iref irefl g4 g3 g2 g1 g0 pd clk t1_5 … t1_0 …
+t31_5 … t31_0 q1 … q31 vdd vss`. The encoder, rtl/pfc_encoder.sv, has the ports
+`rst_n clk q[31:1] d[4:0]`.
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| inp, inn | input | 0.9 V common mode | held level from the track-and-hold, 50 ohm source |
+| vcmref | input | 0.65 V | the driver's output common mode, and the ladder's full-scale reference |
+| iref | input | 100 uA into the pin | the driver's reference current |
+| irefl | input | 100 uA into the pin | the flash's reference current |
+| g4..g0, pd | input | 0 or vdd, static | gain code and power-down, as in the driver; pd also stops the flash's clock |
+| clk | input | 0 to vdd, 500 MHz, 30 ps edges, 50 ohm source | the comparators sample on its rising edge |
+| tk_5..tk_0 | input | 0 or vdd, static | trim of comparator k: tk_5 high raises the trip point, tk_4..tk_0 its magnitude in steps |
+| qk | output | 0 or vdd | high while inp − inn (through the driver) lay above threshold k at the last strobe |
+| rst_n, d[4:0] | encoder | digital | synchronous reset, active low; the number of high q, two and a half periods after the strobe |
+
+The trim codes come from the chip's configuration registers, so every bench drives them as static
+pins through 1 kOhm. cells/pfc_flash.sp, cells/pomflashchannel.sp and the benches' trim harness
+are written by scripts/channel_netlist.py (make netlists), and the flash's comparator row is not
+drawn, so its wires are estimated there (1.2 fF of input wire at each comparator).
+
+### Trim search
+
+pfdmeas/trim.py holds the trim search, which the thresholds bench runs on all 31 comparators at
+once in one ngspice session (so that a sample's mismatch holds), each comparator fed from 31 times
+the driver's output resistance (9.3 kOhm) loaded with 10 fF. The sign comes first, from the
+decision at code 0 with the input at the comparator's threshold. The five magnitude bits follow as
+a binary search from the top, each kept while the trip point stays on the side that the sign chose,
+and the search ends on whichever of the last two codes leaves the trip point nearer the threshold,
+both found by bisection, 18 decisions in all. The trip points before the trim are resolved to
+1/4 LSB within 8 LSB of their thresholds, and the last two codes' to 1/16 LSB within a quarter of an
+LSB (or to 2 LSB within 8 LSB for a comparator left at the end of the trim's range). Each decision starts from an operating point
+at its level and reads q 0.8 ns after the strobe, so it carries no memory of the one before.
+
+### Results
+
+Figures from the whole sign-off run of signoff/pomflashchannel.toml (signoff 1.6c) of commit
+4880c64 on a clean clone on 8 cores, the driver's cells extracted and the flash's cells schematic.
+Its search took 21 decisions (below). The channel ends SIGNOFF OPEN, every failing row listed in
+signoff/pending. The figures at the other corners
+and of every sample are in doc/results.rst.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt (code errors, 32 held levels at 500 MS/s, code 31, trims at zero) | 0 | 0 | tt | met |
+| function | 0 | 28 | ss_hot (0 at ss_cold, 12 at ff_cold, 6 at ff_hot) | missed, pending |
+| ladder_stability (worst amplifier of the ladder) | ≥ 55 deg | 64.2 deg | ss_cold | met |
+| model_trip, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | | | | not built, pending |
+
+The channel's own targets, at tt unless a row names its corners or samples:
+
+| Own row | Target | Worst | Where | Status |
+|---|---|---|---|---|
+| channel_power_own (driver and flash converting) | ≤ 13 mW | 14.3 mW | tt | missed, pending |
+| offset_sigma_own (before the trim) | ≤ 0.75 LSB | 2.64 LSB | 3 samples (2.03 to 2.64) | missed, pending |
+| residual_own (after the trim search) | ≤ 0.125 LSB | 0.094 LSB | tt | met |
+| residual_own_mismatch | ≤ 0.125 LSB | 4.5 LSB | 3 samples (1.5 to 4.5) | missed, pending |
+| dnl_own, inl_own (after the trim) | ≤ 0.25 LSB | 5.02, 4.59 LSB | 3 samples | missed, pending |
+| cin_own (flash input a side, both clock phases) | ≤ 200 fF | 149 fF | tt | met |
+| ladder_full_scale_own | 490 to 510 mVppd | 498.8 mVppd | ss_hot | met |
+| ladder_midpoint_own (tap16 against the sensed input common mode) | ≤ 2 mV | 1.13 mV | ff_hot | met |
+| ladder_sense_load_own, ladder_sense_resistance_own | ≤ 5 fF, ≥ 100 kOhm | 2.9 fF, 122 kOhm | ss_hot, ff_hot | met |
+| ladder_kick_own (tap moved by the strobes) | ≤ LSB/16 | 0.020 LSB | tt | met |
+| clock_skew_own (31 strobes) | ≤ 10 ps | 0.08 ps | tt | met |
+| clock_power_down_own (strobes with pd high) | ≤ 50 mV | 0.016 mV | tt | met |
+| trim_step_min_own, trim_step_max_own | 0.1 to 0.167 LSB | 0.123 to 0.136 LSB | tt | met |
+| trim_range_own | ≥ 3.5 LSB | 3.86 LSB | tt | met |
+| cm_shift_own (10 mV common-mode gap) | ≤ LSB/16 | 0.007 LSB | tt | met |
+| gain_ratio_own (comparators 1 and 31 against 16) | ≤ 2 | 1.02 | tt | met |
+| kick_own (own share of the driver's output against a stiff source) | ≤ LSB/8 | 0.015 LSB | tt | met |
+| decide_own (LSB/64 to 1 LSB of overdrive) | ≤ 350 ps | 521 ps | tt | missed, pending |
+| flip_own (late full-scale opposite step) | 0 | 0 | tt | met |
+| cmpnoise_own (followers and plates, an estimate from .noise) | ≤ LSB/8 | 0.111 LSB | tt | met |
+
+The trim, decide and cmpnoise benches take comparators 1, 16 and 31 alone on an ideal divider,
+each from its own share of the driver's output. Run once at ss_hot, ff_cold and ff_hot outside the
+sign-off (`signoff sim signoff/pomflashchannel.toml trim decide --corner ss_hot,ff_cold,ff_hot`),
+the trim rows held there (steps 0.122 to 0.151 LSB, range at least 3.81 LSB), the decision took
+378 to 623 ps, and comparator 1 tripped 0.40 to 0.50 LSB above its threshold and comparator 31
+0.43 to 0.59 LSB below, with 0.30 LSB of hysteresis at ss_hot. Those are the causes of the
+function row's misses, listed in signoff/pending.
+
+The comparator's offset before the trim, about 2 LSB sigma, is mostly the StrongARM's own, and
+it leaves some comparators of every sample beyond the trim's 3.86 LSB range, so the residual, DNL
+and INL over the samples are far from their targets. At tt, with no mismatch, the search leaves
+every trip point within 0.094 LSB of its threshold.
+
+The channel's sign-off took 142 CPU-minutes in that run: 63 for the five conv runs, 68 for the four
+thresholds searches (the three samples' operating points need gmin and source stepping, about
+40 s each) and 11 for the rest. Since that run the thresholds bench searches with 18 decisions in
+place of 21 (the last two codes' window narrowed to a quarter of an LSB at the same 1/16 LSB, the
+offsets before the trim resolved to 1/4 LSB), the conv record ends 2 ns sooner, and .ci/run runs
+the sign-off on four cores, because the whole run took 187 CPU-minutes (see Use).
+
+## pomflashdriver
+
 pomflashdriver is a fully differential programmable-gain driver on IHP SG13G2. It sits between the
 track-and-hold and the 5-bit flash in one channel of a time-interleaved wireline ADC. It is an
 open-loop, source-degenerated sg13_lv NMOS pair with split tails and rppd loads. A common-mode loop
@@ -43,7 +187,7 @@ attenuator load, while code 0, where the tails' capacitance already lowers the z
              cms
 ```
 
-## Ports
+### Ports
 
 SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 pd vdd vss`.
 
@@ -57,7 +201,7 @@ SPICE order of `pomflashdriver`: `inp inn outp outn vcmref iref g4 g3 g2 g1 g0 p
 | pd | input | 0 or vdd, static | power-down, active high |
 | vdd, vss | supply | 1.14 to 1.26 V | sg13_lv devices only |
 
-## Power-down
+### Power-down
 
 With pd high the tails, the error amplifier and the main replica carry no current, the injection
 devices are held off and the outputs rise to vdd through the loads. The reference current keeps
@@ -72,13 +216,15 @@ corner. In the pd bench of the whole sign-off run at each corner, on the extract
 and woke within 83 to 105 ns at codes 0 and 31, with pd falling at the crest or at a zero crossing
 of a full-scale tone.
 
-## Results
+### Results
 
-Figures from the whole sign-off run (`make signoff`, signoff 1.6c, `signoff run` of every
-configuration in signoff/) of commit 1d076a2 on 8 cores. Its cells, benches and sign-off
-configurations are those of this commit, and its layout scripts draw the same shapes (KLayout
-XOR of every layer). Every bench simulates the extracted netlists of all four cells, each
-folded by layout/merge.py.
+Figures from the whole sign-off in the .ci/run of commit 4880c64 on a clean clone (signoff 1.6c,
+`signoff run` of every configuration in signoff/) on 8 cores. Its cells and the driver's benches
+are those of this commit. Every bench simulates the extracted netlists of all four cells, each
+folded by layout/merge.py. Every deck but noise and cmloop runs on ngspice's KLU solver, which
+ran them three to seven times faster than the default solver. KLU alone moved no figure of a
+whole sign-off by more than 3e-4 of itself. The hd3 bench's settling, cut from 16 tone cycles to 4,
+moved HD3 by 0.016 dB at most and model_hd3 from 0.825 to 0.813 dB.
 model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's
 analog configuration's row on the extracted core alone.
 Every row of the specification is met at every corner and temperature, and the four planted
@@ -107,7 +253,7 @@ corner.
 | gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.212 dB | tt | met |
 | gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.381 dB | tt | met |
 | offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.67 mV | tt | missed (stretch) |
-| model_hd3 | ≤ 3 dB | 0.83 dB | ss_cold | met |
+| model_hd3 | ≤ 3 dB | 0.81 dB | ss_cold | met |
 
 The offset stretch goal read 6.94 mV before the leaves were drawn, 5.74 mV before the power-down
 devices were added, and 5.16 mV with the leaves drawn but their fingers not yet folded. Each change
@@ -162,7 +308,7 @@ the five corners.
 The gain spans 8.5 to 8.8 dB from code 0 to code 31 at each corner and temperature on the
 extracted cells, with steps of 0.21 to 0.39 dB (the ac runs of the same sign-off run), and 8.8 to
 9.1 dB on the schematic (doc/gain_law.rst). The planted faults are a layout fault caught by
-LVS, a bias-diode fault caught by the hd3 row, a sense-resistor fault caught by the function row,
+LVS, a bias-diode fault caught by the power row, a sense-resistor fault caught by the function row,
 an attenuator bit slip caught by the gain_step_min row, and the replica's switch driven by pd
 instead of its complement, caught by the keeper_own row. Each circuit fault is made in the
 schematic and in the layout script of its cell, so that LVS still matches and the benches
@@ -192,15 +338,18 @@ corner and the low-frequency response.
 
 ## Use
 
-The tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout 0.30, Magic and netgen,
-xschem, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with numpy and pytest, and
-`signoff`. matplotlib is needed only by `make plots` and `make model-sweep`. The project needs
+The tools are ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog, OpenVAF,
+KLayout 0.30, Magic and netgen, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3
+with venv, and `signoff`. The Makefile installs numpy and pytest into build/venv, whose bin/ leads
+the path of every target, because Debian's python3 refuses installs into itself. matplotlib goes
+there too, for `make plots` and `make model-sweep` only. The project needs
 `signoff`: it runs every bench at every corner on the extracted cells, checks each layout's DRC
 and LVS, and judges each figure against the locked limits. Only a last
 line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, and SIGNOFF FAIL means that something failed that is not.
 
-Run the driver's benches at tt, which draws every cell and extracts the core first:
+Run every bench of the driver and of the channel at tt, which draws every cell of the driver and
+extracts it first:
 
     make tt
 
@@ -223,10 +372,18 @@ Pass the tests of the measurement and netlist code:
 | `make pd-branches` | every branch of the supply current with pd high at ff_hot and tt (doc/pd_branches.rst) |
 | `make results` | doc/results.rst, every row at every corner from the last whole sign-off run |
 | `make crossed` | the short benches at the crossed corners, outside CI (doc/crossed_corners.rst) |
+| `make netlists` | the flash's and the channel's structural netlists and the benches' trim harness, from scripts/channel_netlist.py |
+| `make build/rtl/pfc_encoder.vvp` | the encoder's RTL compiled by Icarus for the channel's benches (part of `make all`) |
 
-`.ci/run` installs what it needs, builds, runs the tests and the whole sign-off (the five
-configurations side by side), and prints
-signoff/pending and the sign-off wall time.
+`.ci/run` installs what it needs, builds, runs the tests and the whole sign-off (the six
+configurations side by side), and prints signoff/pending, the sign-off's wall time and the CPU time
+of each configuration and of the whole run, which must stay under 180 minutes so that CI fits in
+120 minutes on a 2-core machine. Two whole runs on a clean clone (commits 3a4a1fb and 4880c64,
+every configuration one after another on all eight cores) took 174 and 187 CPU-minutes, the second
+over the limit: the channel 128 and 142, the driver 38 and 37, the core and leaves 7 and 7, and the
+build and tests 2. The driver's configuration took 177 CPU-minutes in one measured run before its
+decks moved to KLU. The run of the present commit, on four cores with the shorter search, has not
+been made here.
 
 xschem/pomflashdriver.sym is the driver's symbol for a channel schematic. Its pins follow the
 SPICE order, and its netlist line calls the hand-written subcircuit, whose five cell files it
@@ -339,13 +496,14 @@ doc/datasheet.rst is the datasheet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | pfd_core, pfd_couple, pfd_cmsense, pfd_bias and the top level, hand-written SPICE |
+| cells/ | the driver's pfd_core, pfd_couple, pfd_cmsense, pfd_bias and its top level, and the flash's pfc_comparator, pfc_bias, pfc_ladder and pfc_clock, hand-written SPICE; pfc_flash and pomflashchannel, written by scripts/channel_netlist.py |
+| rtl/ | the channel's encoder, SystemVerilog |
 | layout/ | the layout script of each cell, their shared primitives, the picture script and the fold of the core's extracted netlist |
 | model/ | the Verilog-A model and its make rule |
-| benches/ | ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step, pd, powerup), their harness, the model bench and the crossed corners |
-| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling, the power-down figures and the model's fits |
+| benches/ | the driver's ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step, pd, powerup), their harness, the model bench and the crossed corners; the channel's (conv, thresholds, trim, decide, cmpnoise, cin, ladder, clock) and their harness |
+| pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling, the power-down figures, the model's fits, the trim search and trip points, the conversion record's levels and codes, the ladder's figures and the command benches' frame |
 | scripts/ | generators of the headroom, gain budget, gain law, switch sweep, power-down branch, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | datasheet, design review, design failures, the generated tables, the curves and the layout picture |
-| tests/ | tests of pfdmeas, the netlist fold and the symbol; inputs written here are in tests/cases, the planted faults in tests/faults |
+| doc/ | datasheet, design review, design failures, the comparator's design note, the generated tables, the curves and the layout picture |
+| tests/ | tests of pfdmeas, the netlist fold, the channel's generated netlists and the symbol; inputs written here are in tests/cases, the planted faults in tests/faults |
 | xschem/ | the driver's symbol, a testbench schematic with the harness's loads, and its xschemrc |
