@@ -1,7 +1,5 @@
 """Comparators 1, 16 and 31 of the flash alone, each from its own share of the driver's output."""
 
-import os
-import re
 from pathlib import Path
 
 import numpy as np

@@ -1,7 +1,5 @@
 """Trip points of the flash's comparators and their offset trim search."""
 
-import math
-import re
 import subprocess
 from pathlib import Path
 
