@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pfdmeas.bench import batch, environment, spiceinit, tagged  # noqa: E402
-from pfdmeas.conv import CODES, code_errors, level_pwl, order, read_codes  # noqa: E402
+from pfdmeas.conv import CODES, code_errors, level_pwl, order, ramp, read_codes  # noqa: E402
 from pfdmeas.wrdata import MeasurementError  # noqa: E402
 
 CELLS = ROOT / "cells"
@@ -20,7 +20,8 @@ PERIOD_NS = 2.0  # 500 MS/s
 EDGE_NS = 0.03
 CLOCK_DELAY_NS = 1.0  # clk rises 1 ns after each level's edge
 READ_NS = 8.0  # a level's code sits on d from about 7.2 ns after its edge until 9.2 ns
-STOP_NS = START_NS + (CODES - 1) * PERIOD_NS + READ_NS + 0.2  # just past the last read
+LEVELS = 2 * CODES  # the order of large steps, then the rising ramp
+STOP_NS = START_NS + (LEVELS - 1) * PERIOD_NS + READ_NS + 0.2  # just past the last read
 
 # KLU runs these decks several times faster than the default Sparse solver.
 COMMON = f"""\
@@ -55,7 +56,7 @@ echo "@@gain $&gain"
 """
 
 # The levels are in LSB, scaled to volts at the driver's input. The inputs are AC-coupled, so the
-# operating point sees no level and the record's levels add up to zero.
+# operating point sees no level and each order's levels add up to zero.
 RECORD = """\
 conv: held levels at the centre of each code at 500 MS/s
 {common}
@@ -76,6 +77,9 @@ aencoder [drst dcapture {dq}] [dd4 dd3 dd2 dd1 dd0] encoder
 acode [dd4 dd3 dd2 dd1 dd0] [d4 d3 d2 d1 d0] toanalog
 
 .control
+* The encoder's XSPICE devices make ngspice lower trtol from 7 to 1. xtrtol keeps the 7 of every
+* other deck, for about a fifth less CPU time.
+set xtrtol=7
 save d4 d3 d2 d1 d0 supply vsup#branch
 tran 10p {stop:g}n 0 20p
 let code_read = 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)
@@ -83,7 +87,7 @@ let supply_w = -v(supply) * i(vsup)
 meas tran supply_avg avg supply_w from={start:g}n to={end:g}n
 echo "@@power $&supply_avg"
 let index = 0
-while index < {codes}
+while index < {levels}
   let at = {first_read:g}e-9 + {period:g}e-9 * index
   meas tran code_at find code_read at=$&at
   echo "@@code $&index $&code_at"
@@ -113,21 +117,30 @@ def main():
     # and its count is registered two falling edges later. d_cosim hands the encoder's outputs to
     # the analog side only at its next input event, the capture clock's rising edge, so d carries
     # the level from about 7.2 ns after its edge until 9.2 ns.
-    codes = order()
+    # Every code comes once with its neighbours half the full scale apart, then once on a rising
+    # ramp, where each level arrives from the one just below its lower threshold.
+    steps = order()
+    rising = ramp()
+    codes = steps + rising
     q = " ".join(f"q{k}" for k in range(31, 0, -1))
     dq = " ".join(f"dq{k}" for k in range(31, 0, -1))
     record = RECORD.format(common=common, pwl=level_pwl(codes, START_NS, PERIOD_NS, EDGE_NS),
                            scale=lsb_v / gain, encoder=ENCODER, q=q, dq=dq, stop=STOP_NS,
-                           start=START_NS, end=START_NS + CODES * PERIOD_NS, codes=CODES,
+                           start=START_NS, end=START_NS + LEVELS * PERIOD_NS, levels=LEVELS,
                            first_read=START_NS + READ_NS, period=PERIOD_NS)
     lines = batch(folder, "record", record)
-    read = read_codes(lines)
+    read = read_codes(lines, LEVELS)
     power_w = tagged(lines, "power")
+    read_steps, read_rising = read[:CODES], read[CODES:]
 
     print(f"fs_mvppd = {32000 * lsb_v:.6g}")
     print(f"gain_db = {20 * math.log10(gain):.6g}")
-    for code, got in sorted(zip(codes, read)):
+    for code, got in sorted(zip(steps, read_steps)):
         print(f"code_{code:02d} = {got}")
+    for code, got in zip(rising, read_rising):
+        print(f"ramp_code_{code:02d} = {got}")
+    print(f"step_errors = {code_errors(read_steps, steps)}")
+    print(f"ramp_errors = {code_errors(read_rising, rising)}")
     print(f"code_errors = {code_errors(read, codes)}")
     print(f"power_mw = {1000 * power_w:.6g}")
 

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pfdmeas.bench import environment, spiceinit  # noqa: E402
+from pfdmeas.bench import batch, environment, nodesets, spiceinit  # noqa: E402
 from pfdmeas.trim import NgspiceComparators, Pipe, linearity, search  # noqa: E402
 from pfdmeas.wrdata import MeasurementError  # noqa: E402
 
@@ -43,9 +43,9 @@ def trims(k):
     return [f"t{k}_{bit}" for bit in range(5, -1, -1)]
 
 
-def deck(header, netlist):
+def deck(header, netlist, solver):
     lines = ["thresholds: 31 comparators on the ladder, each from its own share of the driver's output",
-             f".include {header}", f".include {netlist}", ".option noinit", ".options klu",
+             f".include {header}", f".include {netlist}", ".option noinit", *solver,
              "vsup vdd 0 dc {vdd}", "iirefl vdd irefl dc 100u",
              "vvcmref vcmref_src 0 0.65", "rvcmref vcmref_src vcmref 1k",
              "vpd pd_src 0 0", "rpd pd_src pd 1k",
@@ -72,8 +72,7 @@ def deck(header, netlist):
         lines.append(" ".join([f"xc{k} inp{k} inn{k} tap{k} tap{32 - k} s{k}", *BIAS, *trims(k),
                                f"q{k} vdd 0 pfc_comparator"]))
         lines.append(f"cq{k} q{k} 0 5f")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def thresholds(pipe):
@@ -97,7 +96,22 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     (folder / ".spiceinit").write_text(spiceinit(header), encoding="utf-8")
-    (folder / "thresholds.sp").write_text(deck(header, netlist), encoding="utf-8")
+
+    # STARTING POINT
+    # A mismatch sample's operating point needs gmin or source stepping, about 40 s of the 31
+    # comparators and the ladder, so it is found once and every decision's operating point starts
+    # from its node voltages, which takes about two seconds. The same seed draws the same mismatch
+    # in both runs. KLU refuses a nodeset on the nodes inside the ladder's resistor strings, so
+    # the search runs on the default solver.
+    start = deck(header, netlist, [".options klu"])
+    start += [".control", "op", "wrnodev start.txt", ".endc", ".end"]
+    batch(folder, "start", "\n".join(start) + "\n")
+    if not (folder / "start.txt").is_file():
+        raise MeasurementError("the starting operating point wrote no node voltages (start.log)")
+    guesses = nodesets((folder / "start.txt").read_text(encoding="utf-8"))
+    (folder / "start.inc").write_text("\n".join(guesses) + "\n", encoding="utf-8")
+    search_deck = deck(header, netlist, [".include start.inc"]) + [".end"]
+    (folder / "thresholds.sp").write_text("\n".join(search_deck) + "\n", encoding="utf-8")
 
     with Pipe(folder / "thresholds.sp", log=folder / "thresholds.log") as pipe:
         ideal = thresholds(pipe)

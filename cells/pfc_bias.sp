@@ -38,7 +38,7 @@ xma2 vbt vcmref tail vss sg13_lv_nmos w=4u l=0.5u
 xma3 ad ad vdd vdd sg13_lv_pmos w=4u l=1u
 xma4 vbt ad vdd vdd sg13_lv_pmos w=4u l=1u
 xmx x vbt vdd vdd sg13_lv_pmos w=0.5u l=2u m=40        ; 40 trim units
-xrt x vss vss rppd w=0.5u l=108u                       ; 56 k, 0.29 uA a unit
+xrt x vss vss rppd w=0.5u l=115u                       ; 60 k, 0.27 uA a unit, steps LSB/9 to LSB/6
 xct vbt vdd cap_cmim w=20u l=20u                       ; dominant pole of the loop
 
 * POWER-DOWN

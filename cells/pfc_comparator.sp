@@ -26,16 +26,29 @@ xsrp frp clk tp vss sg13_lv_nmos w=1u l=0.13u
 xsrn frn clk tn vss sg13_lv_nmos w=1u l=0.13u
 xcp bp tp cap_cmim w=3.7u l=3.7u                       ; 21 fF, kT/C
 xcn bn tn cap_cmim w=3.7u l=3.7u
-xrsp bp clk vbr vdd sg13_lv_pmos w=1.5u l=0.13u
-xrsn bn clk vbr vdd sg13_lv_pmos w=1.5u l=0.13u
-xdp bp clkb bp vss sg13_lv_nmos w=0.7u l=0.13u         ; takes back the reset switch's clock feedthrough
-xdn bn clkb bn vss sg13_lv_nmos w=0.7u l=0.13u
+xrsp bp clk vbr vdd sg13_lv_pmos w=3u l=0.13u          ; the plates' tracking current flows through it
+xrsn bn clk vbr vdd sg13_lv_pmos w=3u l=0.13u
+xdp bp clkb bp vss sg13_lv_nmos w=1.4u l=0.13u         ; takes back the reset switch's clock feedthrough
+xdn bn clkb bn vss sg13_lv_nmos w=1.4u l=0.13u
+
+* The reset switches are 3 um wide because the far plates lag the driven plates through them while
+* the plates track. At 1.5 um the lag left enough of the previous level on the sample at ss_cold that
+* code 0 read 1 after code 31.
+
+* The signal switch leaves part of its channel charge on the driven plate after the sample, where
+* the slow reference follower is still recovering from it when the latch fires. The charge grows
+* as the level falls (gate drive vdd - level - Vt), so without these dummies the end comparators'
+* trip points sat 3 % toward the middle. Each dummy turns on with clkd, as the signal switch turns
+* off, and draws the same level-dependent charge from the plate. Its width is set from the trip
+* points of comparators 1 and 31 at every corner, with the reset switches' own feedthrough.
+xdtp tp clkd tp vss sg13_lv_nmos w=1.1u l=0.13u
+xdtn tn clkd tn vss sg13_lv_nmos w=1.1u l=0.13u
 
 * TRIM
 * Current pushed into one source of the degenerated preamplifier offsets it by I x Rs/2 whatever
 * its gm. Each bit's PMOS units take their source from the trim pin itself, so a low pin turns
 * them off. t5 high steers into the bn side and raises the trip point.
-xt0 trim vbt t0 vdd sg13_lv_pmos w=0.5u l=2u m=1       ; the bias cell's unit, 0.29 uA
+xt0 trim vbt t0 vdd sg13_lv_pmos w=0.5u l=2u m=1       ; the bias cell's unit, 0.27 uA
 xt1 trim vbt t1 vdd sg13_lv_pmos w=0.5u l=2u m=2
 xt2 trim vbt t2 vdd sg13_lv_pmos w=0.5u l=2u m=4
 xt3 trim vbt t3 vdd sg13_lv_pmos w=0.5u l=2u m=8

@@ -183,22 +183,22 @@ Findings
      - The strobe shrinks the flash's own input. A clocked input pair turns on at the strobe and draws its channel charge from the driver's output, about 300 fF behind 300 ohm, so 31 such pairs shrink the differential input by 20 to 30 % as they decide, and comparator 1 moves 55 to 65 mV at tt.
      - blocker
      - The input sees only source followers' gates, whose capacitance does not change with the clock (doc/comparator.rst). The reference is subtracted by charge behind the followers, so each latch's kick lands on its own capacitors. The thresholds bench feeds each comparator from 31 times the driver's output resistance loaded with a 31st of its output node.
-     - cin bench: 149 fF a side at tt in both clock phases, wiring and the ladder's sense included (own row cin_own, at most 200 fF); about 3.5 fF of it a comparator. thresholds bench with the scaled sources (trip points before and after the trim, at tt and over three samples); trim bench kick_own (a comparator's own share of the driver's output against a stiff source); conv bench on the real shared input (locked function_tt and function). The tap kick is the ladder bench's kick_lsb.
+     - cin bench: 147 fF a side at tt in both clock phases, wiring and the ladder's sense included (own row cin_own, at most 200 fF); about 3.5 fF of it a comparator. thresholds bench with the scaled sources (trip points before and after the trim, at tt and over three samples); trim bench kick_own (a comparator's own share of the driver's output against a stiff source); conv bench on the real shared input (locked function_tt and function). The tap kick is the ladder bench's kick_lsb.
    * - R33
      - The end comparators have no gain at their own thresholds, because a pair at the 0.65 V common mode is fully steered at about 140 mV at ss_cold, and threshold 31 is 234 mV from balance.
      - blocker
      - The reference is subtracted on the capacitors ahead of the preamplifier, so every latch decides near zero and sees the same gain.
-     - trim bench: gain_ratio of comparators 1 and 31 against 16, own row gain_ratio_own (within a factor of 2), 1.02 at tt, 1.02 to 1.04 at ss_hot, ff_cold and ff_hot in one run outside the sign-off. Its other corners are not run yet (signoff/pending).
+     - trim bench: gain_ratio of comparators 1 and 31 against 16, own row gain_ratio_own (within a factor of 2), 1.03 at tt, 1.02 to 1.07 at the other corners in one run outside the sign-off.
    * - R34
      - A common-mode gap between the driver and the ladder scales every threshold by the gap over Vov, 0.7 to 1.5 LSB at the end comparators.
      - serious
      - The ladder's midpoint follows the common mode sensed at the flash's input through two 195 kOhm rhigh resistors, and the charge subtraction moves both plates alike for a common-mode gap.
-     - trim bench cm_shift_lsb for a 10 mV gap (own row cm_shift_own, at most LSB/16): 0.007 LSB at tt. ladder bench mid_mv against the sensed common mode over -10 to +10 mV (own row ladder_midpoint_own, at most 2 mV): 1.13 mV worst at ff_hot.
+     - trim bench cm_shift_lsb for a 10 mV gap (own row cm_shift_own, at most LSB/16): 0.024 LSB at tt, at most 0.054 LSB at the other corners. ladder bench mid_mv against the sensed common mode over -10 to +10 mV (own row ladder_midpoint_own, at most 2 mV): 1.13 mV worst at ff_hot.
    * - R35
      - A 5-bit two's-complement trim cannot reach its own range: -16 to +15 steps give +2.5 LSB at a step of LSB/6 against 4 sigma of 2.45 to 3.0 LSB.
      - serious
      - A sign bit and five magnitude bits (plus or minus 31 steps) with a step set by a current of vcmref over an rppd into the preamplifier's rppd degeneration.
-     - trim bench: trim_step_min_lsb, trim_step_max_lsb and trim_range_lsb at tt (0.123 to 0.136 LSB, range 3.86 LSB). The offset before trim (offset_sigma_own) and the residual over three samples (residual_own_mismatch) show whether the range covers the spread: it does not, with 2.0 to 2.6 LSB of offset sigma over three samples and 1.5 to 4.5 LSB left after the search (signoff/pending).
+     - trim bench: trim_step_min_lsb, trim_step_max_lsb and trim_range_lsb at tt (0.122 to 0.155 LSB, range 4.10 LSB), and 0.113 to 0.164 LSB with at least 3.71 LSB of range at the other corners outside the sign-off. The offset before trim (offset_sigma_own) and the residual over three samples (residual_own_mismatch) show whether the range covers the spread: it does not, with 2.4 to 2.7 LSB of offset sigma over three samples and 3 LSB left after the search in each (signoff/pending).
    * - R36
      - The planned search rule converges to the wrong side with a sign bit weighted -16, and even a correct search stops up to a whole step from the threshold.
      - serious
@@ -207,13 +207,13 @@ Findings
    * - R37
      - A 32-sample ENOB cannot carry a locked row: an ideal 5-bit quantizer gives 4.63 to 5.44 bits from the sine's phase alone.
      - serious
-     - The transistor record is judged by its codes: 32 held levels, one at the centre of each code, in an order whose neighbours lie about half the full scale apart, so a code error means a threshold more than half an LSB off and no level sits on a threshold. ENOB and SFDR are for the channel model.
+     - The transistor record is judged by its codes: 32 held levels, one at the centre of each code, in an order whose neighbours lie about half the full scale apart and again as a rising ramp, so a code error means a threshold more than half an LSB off and no level sits on a threshold. ENOB and SFDR are for the channel model.
      - conv bench code_errors (locked function_tt and function), sized from the driver's gain and the ladder's full scale measured in the same run. The model's spectra are not built yet (signoff/pending).
    * - R38
      - At 1 GS/s the comparators were still deciding when the next level arrived.
      - serious
      - The channel converts at 500 MS/s with the strobe 1.0 ns after each edge.
-     - decide bench: a full-scale opposite step reaching the flash 1.05 ns after the strobe changed no decision made at LSB/4 (own row flip_own, none at tt). Its decision time misses (521 ps at LSB/64 against 350 ps, signoff/pending).
+     - decide bench: a full-scale opposite step reaching the flash 1.05 ns after the strobe changed no decision made at LSB/4 (own row flip_own, none at tt). Its decision time misses (528 ps at LSB/64 against 350 ps, signoff/pending).
    * - R39
      - At 1 GHz the encoder could not capture or count in time.
      - serious
@@ -222,8 +222,13 @@ Findings
    * - R40
      - The CPU time did not fit: the channel came to about 168 CPU-minutes against the planned 90, and the whole CI to 228 to 246 against 180 on a 2-core machine.
      - serious
-     - The driver's decks run on KLU (except noise and cmloop) and its bias-diode fault is caught by the power row, for 34 CPU-minutes in place of 177 in one measured run. The channel's conv and thresholds decks run on KLU, the 31-comparator search runs at tt and over three samples only, and the bit weights, gain ratio and common-mode shift come from comparators 1, 16 and 31 alone.
-     - .ci/run prints the CPU time of each configuration's sign-off and of the whole run, and fails over 180 minutes. Two whole runs on a clean clone took 174 and 187 CPU-minutes (channel 128 and 142, driver 38 and 37), so the search was shortened to 18 decisions and the sign-off runs on four cores, whose whole run has not been made here (README).
+     - The driver's decks run on KLU (except noise and cmloop) and its bias-diode fault is caught by the power row, for 34 CPU-minutes in place of 177 in one measured run. The channel's conv record runs on KLU at the usual trtol of 7, the thresholds search starts every operating point from the node voltages of its first, the 31-comparator search runs at tt and over three samples only, and the bit weights, gain ratio and common-mode shift come from comparators 1, 16 and 31 alone.
+     - .ci/run prints the CPU time of each configuration's sign-off and of the whole run, and fails over 180 minutes. The whole run of commit COMMIT on a clean clone took WHOLECPU CPU-minutes (channel CHANNELCPU, driver DRIVERCPU), on four cores (README).
+   * - R41
+     - End trip points sat 3 % toward the middle, hidden by conv's one order.
+     - serious
+     - Plate dummies take back the signal switches' level-dependent charge; 3 um resets cut the memory it masked.
+     - conv's rising ramp; trim bench offset1_lsb, offset31_lsb.
 
 Input coupling
 --------------

@@ -713,16 +713,63 @@ comparators 1, 16 and 31, is mostly the latch's own, because the latch sees only
 the input when it fires. A longer latch pair made the offset worse. Both stay open
 (signoff/pending), since the two pull against each other and against the power.
 
-Equal follower currents
------------------------
+End comparators' trip points compressed
+---------------------------------------
 
-The trim bench at tt reads comparator 1 0.43 LSB above its threshold and comparator 31 0.47 LSB
-below, so the trip points are compressed by about 3 %. The operating point at comparator 1's trip
-point showed the 12 uA signal followers 20.5 mV (p side) and 22.1 mV (n side) under the 8 uA
-reference followers, so each plate moves about 21 mV at the trip point, differently on each side.
-Giving the reference followers the signal followers' 12 uA made it worse, 0.54 and -0.58 LSB (trim
-bench), so the level shift is not the cause and the 8 uA stayed. The compression is open, and the
-conv bench reads no code error at tt with it.
+The trim bench at tt read comparator 1 0.43 LSB above its threshold and comparator 31 0.47 LSB
+below, a compression of the trip points by 3 % (2.6 to 3.6 % at the other corners, from the same
+search of comparators 1, 16 and 31 at zero trim). The conv bench's order of large steps read every
+code at tt, because each end level came from the other half of the range and landed just on the
+right side of its trip point. A rising ramp of the same 32 levels, now the conv bench's second
+record, read levels 1 to 5 one code low and 25 to 30 one code high (11 errors at tt).
+
+Giving the reference followers the signal followers' 12 uA made it worse (0.54 and -0.58 LSB), so
+the level shift between the two followers was not the cause. With comparator 1 held at its trip
+point, the transient at tt showed every follower kicked by 40 to 60 mV at the strobe, and the
+reference follower, 8 uA into its 30 fF and the 21 fF plate, still 14 mV from its level when the
+latch fired 125 ps later. Ideal switches in place of the signal switches turned the compression into
+a 1.9 % expansion, ideal reference switches left 2.0 % and ideal sinks 2.4 %. The signal switch's
+channel charge was therefore the main cause: the share of it that stays on the driven plate after
+the sample is recovered too slowly, and it grows as the level falls (gate drive vdd - level - Vt),
+so the two sides of an end comparator take different kicks.
+
+- A dummy NMOS on each driven plate, turned on by clkd as the signal switch opens, takes that
+  charge back. At 0.65 um the end comparators tripped within 0.1 LSB of their thresholds at all
+  five corners (compression -0.45 to +0.57 %). The conv bench then read every code at tt, ff_cold
+  and ff_hot in both records, but code 0 read 1 after code 31 at ss_cold (2 errors) and 33 levels
+  read one code toward the previous level at ss_hot (35 for the first cut in the same bench).
+  The compression had hidden the comparator's memory of the previous level. With a 16 LSB history,
+  comparator 16 alone moved its trip point 0.58 LSB toward the previous level at ss_cold and
+  1.47 LSB at ss_hot. The plates track with a time constant near 290 ps at ss_hot, and the far
+  plates lag the driven plates through the 1.5 um reset switches, which added about half again to
+  the memory of the sample.
+- Reset switches of 6 um (memory 0.64 LSB at ss_hot) or of 3 um with 16 uA signal followers
+  (0.62 LSB) left only code 0 wrong at ss_hot, but the larger reset feedthrough and the stronger
+  followers spread the remaining compression over the corners (+1.4 to +1.5 % at ss_hot against
+  -0.9 to -1.7 % at ff). The channel at ff_hot compresses more than the comparator alone: with
+  -0.5 % alone the conv bench already read 4 errors there, with -1.0 and -1.6 % it read 17 and 19
+  (20 for the first cut).
+- Kept: 3 um reset switches with 1.4 um dummies on the far plates, and 1.1 um dummies on the
+  driven plates. The end comparators trip within 0.1 LSB at tt, ss_cold, ff_cold and ff_hot and
+  within 0.3 LSB at ss_hot (expansion of 1.9 %), and the memory with a 16 LSB history is 0.36 LSB
+  at ss_cold and 0.86 LSB at ss_hot. The conv bench reads every code in both records at tt,
+  ss_cold, ff_cold and ff_hot. At ss_hot 31 levels of the first record and code 0 of the ramp read
+  one code toward the previous level, against 29 and 6 for the first cut in the same bench (28 in
+  the first record alone before the ramp and the trtol setting of the last section). The
+  comparator's memory at ss_hot is open (signoff/pending).
+
+The trip points and memories above come from the trim bench's deck of comparators 1, 16 and 31,
+run by hand with each variant (those runs are not kept), and the error counts from the conv bench
+at each corner.
+
+The wider reset switches and the dummies load the far plates, so the sampled gain fell from 0.56
+to 0.48 (cmpnoise bench). The trim step, referred to the input, grew with it to 0.174 LSB at ff_hot
+against LSB/6, so the bias cell's trim unit is 6 % smaller (60 kOhm in place of 56). The trim rows
+now hold at all five corners, with steps of 0.113 to 0.164 LSB and at least 3.71 LSB of range,
+where the first cut had 3.48 LSB at ss_cold, a corner its trim bench had not been run at. The noise
+estimate rose from 0.111 to 0.121 LSB, the decision time at LSB/64 from 521 to 528 ps and the
+offset before trim over the three samples from 2.0 to 2.6 LSB sigma to 2.4 to 2.7 LSB. The clock
+tree draws 66 uA more at tt.
 
 Trip points read before the decision
 ------------------------------------
@@ -792,4 +839,28 @@ Fix: the search takes 18 decisions instead of 21. The window of the last two cod
 an LSB instead of a half (their trip points lie within one step, 0.12 to 0.15 LSB, of the
 threshold), so three steps give the same 1/16 LSB, and the trip points before the trim are resolved
 to 1/4 LSB. The conv record ends 0.2 ns after its last read, and the sign-off runs on at most four
-cores. A search that starts each decision from the last operating point is open.
+cores.
+
+The conv record doubled
+-----------------------
+
+The rising ramp added 32 levels to the conv record, about 11 CPU-minutes a corner at the old cost,
+which would have taken the whole run past 180 CPU-minutes again. The encoder's XSPICE devices make
+ngspice lower trtol from 7 to 1 (it prints "Reducing trtol to 1 for xspice 'A' devices"), and 14 ns
+of the record then took 1303 time steps against 828 without the encoder. The thresholds search
+spent most of a mismatch sample's 20 minutes in operating points, each 40 to 67 s of gmin and
+source stepping.
+
+Fix: the conv record sets xtrtol=7, the value of every other deck, which takes about a fifth less
+CPU time. With the comparator of the first dummy above, its codes at tt, ss_cold and ss_hot matched
+those at trtol 1 level for level. The first cut's comparator, whose end levels sat within a few
+hundredths of an LSB of their trip points, read 29, 6 and 4 levels of the first record wrong at
+ss_hot, ff_cold and ff_hot, against 28, 12 and 6 in the bench before the ramp at trtol 1. The
+thresholds bench finds one
+operating point with KLU, writes its node voltages with wrnodev and starts every decision's
+operating point from them as nodesets, which converges in about 30 iterations. KLU refuses a nodeset
+on the nodes between the ladder's rppd units, so the search runs on the default solver, and the
+same seed draws the same mismatch in both runs (the two operating points agreed within 1 uV but
+for a floating tail node). The four searches took 21 CPU-minutes in one run here, against 68 in
+the whole run of 4880c64, with the same residual at tt. One comparator at tt ended on the other of its last two codes (residual 0.094
+against -0.031 LSB), which moved the DNL at tt from 0.065 to 0.127 LSB.

@@ -80,11 +80,37 @@ def indexed(lines, tag):
         if not match:
             continue
         index = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{tag} {index} reads {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{tag} {index} reads {value}")
-        values[index] = value
+        values[index] = finite(match.group(2), f"{tag} {index}")
     return values
+
+
+def finite(text, name):
+    """The finite number that text holds, or a failure that names what it belongs to."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} reads {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} reads {value}")
+    return value
+
+
+NODE_VOLTAGE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages that ngspice's wrnodev writes as '.ic v(NODE) = VALUE'
+    below comment lines."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            raise MeasurementError(f"node voltage line not understood: {line!r}")
+        value = finite(match.group(2), f"node {match.group(1)}")
+        lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise MeasurementError("no node voltages written")
+    return lines

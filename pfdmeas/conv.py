@@ -12,6 +12,12 @@ def order():
     return [code for pair in zip(range(half), range(half, CODES)) for code in pair]
 
 
+def ramp():
+    """Every code once, rising by one code a level, so that each level comes from just below its
+    lower threshold."""
+    return list(range(CODES))
+
+
 def centre_lsb(code):
     """A code's centre in LSB from the middle of the range, half an LSB from either threshold."""
     return code - (CODES - 1) / 2
@@ -29,17 +35,17 @@ def level_pwl(codes, start_ns, period_ns, edge_ns):
     return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
 
 
-def read_codes(lines):
-    """Codes printed as '@@code INDEX VALUE', one for each level of the record, in record order."""
+def read_codes(lines, count=CODES):
+    """Codes printed as '@@code INDEX VALUE', one for each of count levels, in record order."""
     values = {}
     for index, value in indexed(lines, "code").items():
         if abs(value - round(value)) > 0.01:
             raise MeasurementError(f"code {index} reads {value}, between two codes")
         values[index] = int(round(value))
-    missing = [index for index in range(CODES) if index not in values]
+    missing = [index for index in range(count) if index not in values]
     if missing:
         raise MeasurementError(f"no code printed for levels {missing}")
-    return [values[index] for index in range(CODES)]
+    return [values[index] for index in range(count)]
 
 
 def code_errors(codes, expected):

@@ -1,6 +1,6 @@
 import pytest
 
-from pfdmeas.conv import CODES, centre_lsb, code_errors, level_pwl, order, read_codes
+from pfdmeas.conv import CODES, centre_lsb, code_errors, level_pwl, order, ramp, read_codes
 from pfdmeas.wrdata import MeasurementError
 
 
@@ -9,6 +9,12 @@ def test_order_visits_every_code_half_a_scale_apart():
     assert sorted(codes) == list(range(CODES))
     steps = [abs(b - a) for a, b in zip(codes, codes[1:])]
     assert min(steps) == 15 and max(steps) == 16
+
+
+def test_ramp_rises_one_code_a_level_through_every_code():
+    codes = ramp()
+    assert codes[0] == 0 and codes[-1] == CODES - 1
+    assert all(b - a == 1 for a, b in zip(codes, codes[1:]))
 
 
 def test_levels_sit_between_thresholds_and_add_up_to_zero():
@@ -36,6 +42,14 @@ def test_one_wrong_code_counts_once_in_either_order():
 def test_read_codes():
     lines = [f"@@code {index} {code}" for index, code in enumerate(order())]
     assert read_codes(["noise"] + lines[::-1]) == order()
+
+
+def test_read_codes_of_both_orders():
+    codes = order() + ramp()
+    lines = [f"@@code {index} {code}" for index, code in enumerate(codes)]
+    assert read_codes(lines, len(codes)) == codes
+    with pytest.raises(MeasurementError, match=r"levels \[63\]"):
+        read_codes(lines[:-1], len(codes))
 
 
 @pytest.mark.parametrize("broken, message", [

@@ -35,7 +35,9 @@ and the driven plates then move to the reference followers, so the plates carry 
 minus the sampled input. A degenerated preamplifier, a StrongARM latch and a latch for q follow.
 The driver's output sees only the followers' gates, about 3.5 fF a comparator in both clock
 phases, so the strobe no longer draws charge from it, and every latch decides near zero whatever
-its threshold. The trim pushes a current into one source of the preamplifier. Its unit is set in
+its threshold. A dummy switch on each driven plate takes back the signal switch's channel charge,
+which depends on the level and would otherwise pull the end comparators' trip points 3 % toward
+the middle. The trim pushes a current into one source of the preamplifier. Its unit is set in
 pfc_bias by an amplifier that holds vcmref across an rppd, so the step, unit current times the
 preamplifier's rppd degeneration, does not follow the sheet resistance. doc/comparator.rst records
 the trade against a directly sampled input and a static four-input pair.
@@ -79,21 +81,22 @@ a binary search from the top, each kept while the trip point stays on the side t
 and the search ends on whichever of the last two codes leaves the trip point nearer the threshold,
 both found by bisection, 18 decisions in all. The trip points before the trim are resolved to
 1/4 LSB within 8 LSB of their thresholds, and the last two codes' to 1/16 LSB within a quarter of an
-LSB (or to 2 LSB within 8 LSB for a comparator left at the end of the trim's range). Each decision starts from an operating point
-at its level and reads q 0.8 ns after the strobe, so it carries no memory of the one before.
+LSB (or to 2 LSB within 8 LSB for a comparator left at the end of the trim's range). Each decision
+starts from an operating point at its level and reads q 0.8 ns after the strobe, so it carries no
+memory of the one before. Every operating point starts from the node voltages of one found at the
+start of the run, which saves a mismatch sample's gmin and source stepping.
 
 ### Results
 
-Figures from the whole sign-off run of signoff/pomflashchannel.toml (signoff 1.6c) of commit
-4880c64 on a clean clone on 8 cores, the driver's cells extracted and the flash's cells schematic.
-Its search took 21 decisions (below). The channel ends SIGNOFF OPEN, every failing row listed in
-signoff/pending. The figures at the other corners
-and of every sample are in doc/results.rst.
+Figures from the whole sign-off run of signoff/pomflashchannel.toml (signoff 1.6c) in .ci/run of
+commit COMMIT on a clean clone, the driver's cells extracted and the flash's cells schematic. The
+channel ends SIGNOFF OPEN, every failing row listed in signoff/pending. The figures at the other
+corners and of every sample are in doc/results.rst.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt (code errors, 32 held levels at 500 MS/s, code 31, trims at zero) | 0 | 0 | tt | met |
-| function | 0 | 28 | ss_hot (0 at ss_cold, 12 at ff_cold, 6 at ff_hot) | missed, pending |
+| function_tt (code errors, 32 held levels at 500 MS/s in steps of half the full scale and as a rising ramp, code 31, trims at zero) | 0 | 0 | tt | met |
+| function | 0 | 32 | ss_hot (0 at tt, ss_cold, ff_cold and ff_hot) | missed, pending |
 | ladder_stability (worst amplifier of the ladder) | ≥ 55 deg | 64.2 deg | ss_cold | met |
 | model_trip, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | | | | not built, pending |
 
@@ -101,46 +104,49 @@ The channel's own targets, at tt unless a row names its corners or samples:
 
 | Own row | Target | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_power_own (driver and flash converting) | ≤ 13 mW | 14.3 mW | tt | missed, pending |
-| offset_sigma_own (before the trim) | ≤ 0.75 LSB | 2.64 LSB | 3 samples (2.03 to 2.64) | missed, pending |
+| channel_power_own (driver and flash converting) | ≤ 13 mW | 14.36 mW | tt | missed, pending |
+| offset_sigma_own (before the trim) | ≤ 0.75 LSB | 2.65 LSB | 3 samples (2.40 to 2.65) | missed, pending |
 | residual_own (after the trim search) | ≤ 0.125 LSB | 0.094 LSB | tt | met |
-| residual_own_mismatch | ≤ 0.125 LSB | 4.5 LSB | 3 samples (1.5 to 4.5) | missed, pending |
-| dnl_own, inl_own (after the trim) | ≤ 0.25 LSB | 5.02, 4.59 LSB | 3 samples | missed, pending |
-| cin_own (flash input a side, both clock phases) | ≤ 200 fF | 149 fF | tt | met |
+| residual_own_mismatch | ≤ 0.125 LSB | 3 LSB | 3 samples (3 in each) | missed, pending |
+| dnl_own, inl_own (after the trim) | ≤ 0.25 LSB | 3.05, 3.03 LSB | 3 samples | missed, pending |
+| cin_own (flash input a side, both clock phases) | ≤ 200 fF | 147 fF | tt | met |
 | ladder_full_scale_own | 490 to 510 mVppd | 498.8 mVppd | ss_hot | met |
 | ladder_midpoint_own (tap16 against the sensed input common mode) | ≤ 2 mV | 1.13 mV | ff_hot | met |
 | ladder_sense_load_own, ladder_sense_resistance_own | ≤ 5 fF, ≥ 100 kOhm | 2.9 fF, 122 kOhm | ss_hot, ff_hot | met |
-| ladder_kick_own (tap moved by the strobes) | ≤ LSB/16 | 0.020 LSB | tt | met |
-| clock_skew_own (31 strobes) | ≤ 10 ps | 0.08 ps | tt | met |
-| clock_power_down_own (strobes with pd high) | ≤ 50 mV | 0.016 mV | tt | met |
-| trim_step_min_own, trim_step_max_own | 0.1 to 0.167 LSB | 0.123 to 0.136 LSB | tt | met |
-| trim_range_own | ≥ 3.5 LSB | 3.86 LSB | tt | met |
-| cm_shift_own (10 mV common-mode gap) | ≤ LSB/16 | 0.007 LSB | tt | met |
-| gain_ratio_own (comparators 1 and 31 against 16) | ≤ 2 | 1.02 | tt | met |
-| kick_own (own share of the driver's output against a stiff source) | ≤ LSB/8 | 0.015 LSB | tt | met |
-| decide_own (LSB/64 to 1 LSB of overdrive) | ≤ 350 ps | 521 ps | tt | missed, pending |
+| ladder_kick_own (tap moved by the strobes) | ≤ LSB/16 | 0.016 LSB | tt | met |
+| clock_skew_own (31 strobes) | ≤ 10 ps | 0.02 ps | tt | met |
+| clock_power_down_own (strobes with pd high) | ≤ 50 mV | 0.015 mV | tt | met |
+| trim_step_min_own, trim_step_max_own | 0.1 to 0.167 LSB | 0.122 to 0.155 LSB | tt | met |
+| trim_range_own | ≥ 3.5 LSB | 4.10 LSB | tt | met |
+| cm_shift_own (10 mV common-mode gap) | ≤ LSB/16 | 0.024 LSB | tt | met |
+| gain_ratio_own (comparators 1 and 31 against 16) | ≤ 2 | 1.03 | tt | met |
+| kick_own (own share of the driver's output against a stiff source) | ≤ LSB/8 | 0.019 LSB | tt | met |
+| decide_own (LSB/64 to 1 LSB of overdrive) | ≤ 350 ps | 528 ps | tt | missed, pending |
 | flip_own (late full-scale opposite step) | 0 | 0 | tt | met |
-| cmpnoise_own (followers and plates, an estimate from .noise) | ≤ LSB/8 | 0.111 LSB | tt | met |
+| cmpnoise_own (followers and plates, an estimate from .noise) | ≤ LSB/8 | 0.121 LSB | tt | met |
+
+The conv bench runs both records in one transient: the 32 levels in an order whose neighbours lie
+about half the full scale apart, then the same levels as a rising ramp, each arriving from just
+below its lower threshold. It prints the errors of each record (step_errors, ramp_errors) and
+their sum (code_errors), which the function rows judge.
 
 The trim, decide and cmpnoise benches take comparators 1, 16 and 31 alone on an ideal divider,
-each from its own share of the driver's output. Run once at ss_hot, ff_cold and ff_hot outside the
-sign-off (`signoff sim signoff/pomflashchannel.toml trim decide --corner ss_hot,ff_cold,ff_hot`),
-the trim rows held there (steps 0.122 to 0.151 LSB, range at least 3.81 LSB), the decision took
-378 to 623 ps, and comparator 1 tripped 0.40 to 0.50 LSB above its threshold and comparator 31
-0.43 to 0.59 LSB below, with 0.30 LSB of hysteresis at ss_hot. Those are the causes of the
-function row's misses, listed in signoff/pending.
+each from its own share of the driver's output. Run at the other corners outside the sign-off
+(`signoff sim signoff/pomflashchannel.toml trim --corner ss_cold,ss_hot,ff_cold,ff_hot` and decide
+at ss_hot, ff_cold and ff_hot), the trim rows held at every corner (steps 0.113 to 0.164 LSB, range
+at least 3.71 LSB at ss_cold, common-mode shift at most 0.054 LSB, gain ratio at most 1.07). With
+the trims at zero, comparators 1 and 31 tripped within 0.1 LSB of their thresholds at every corner
+but ss_hot, where they tripped 0.30 and 0.27 LSB outside them. The decision took 392 to 626 ps,
+with 0.29 LSB of hysteresis at ss_hot against 0.06 to 0.07 LSB at ff. The decide bench does not
+run at ss_cold, where its trip points fall outside its window. The memory of the previous level at
+ss_hot is the cause of the function row's misses (signoff/pending).
 
-The comparator's offset before the trim, about 2 LSB sigma, is mostly the StrongARM's own, and
-it leaves some comparators of every sample beyond the trim's 3.86 LSB range, so the residual, DNL
+The comparator's offset before the trim, about 2.5 LSB sigma, is mostly the StrongARM's own, and
+it leaves some comparators of every sample beyond the trim's 4.1 LSB range, so the residual, DNL
 and INL over the samples are far from their targets. At tt, with no mismatch, the search leaves
 every trip point within 0.094 LSB of its threshold.
 
-The channel's sign-off took 142 CPU-minutes in that run: 63 for the five conv runs, 68 for the four
-thresholds searches (the three samples' operating points need gmin and source stepping, about
-40 s each) and 11 for the rest. Since that run the thresholds bench searches with 18 decisions in
-place of 21 (the last two codes' window narrowed to a quarter of an LSB at the same 1/16 LSB, the
-offsets before the trim resolved to 1/4 LSB), the conv record ends 2 ns sooner, and .ci/run runs
-the sign-off on four cores, because the whole run took 187 CPU-minutes (see Use).
+The channel's sign-off took CHANNELCPU CPU-minutes in that run (see Use).
 
 ## pomflashdriver
 
