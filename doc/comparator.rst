@@ -16,10 +16,10 @@ while the reference followers recover. Left alone it pulled the end comparators'
 toward the middle. A dummy NMOS on each driven plate, turned on as the signal switch opens, takes it
 back, and 3 um reset switches let the far plates follow the driven plates more closely, which cuts
 the previous level's share of the sample. Comparators 1 and 31 then trip within 0.1 LSB of their
-thresholds at tt, ss_cold, ff_cold and ff_hot and within 0.3 LSB at ss_hot (the trim bench's
-deck of comparators 1, 16 and 31 at zero trim, run by hand at each corner). Their memory of a level
-16 LSB away is 0.36 LSB at ss_cold and 0.86 LSB at ss_hot, still too much there for the conv
-bench (doc/failures.rst).
+thresholds at tt, ss_cold, ff_cold and ff_hot and within 0.3 LSB at ss_hot (trim bench at zero
+trim, each corner). Comparator 16's memory of a level 16 LSB away is 0.36 LSB at ss_cold and
+0.86 LSB at ss_hot (the trim bench's deck run by hand with a two-cycle record), still too much at
+ss_hot for the conv bench (doc/failures.rst).
 
 The followers are what make the sampled input work at 0.65 V. They shift every level down to
 0.1-0.4 V, where NMOS switches with their gates at vdd conduct well even at ss_cold, and the input

@@ -223,7 +223,7 @@ Findings
      - The CPU time did not fit: the channel came to about 168 CPU-minutes against the planned 90, and the whole CI to 228 to 246 against 180 on a 2-core machine.
      - serious
      - The driver's decks run on KLU (except noise and cmloop) and its bias-diode fault is caught by the power row, for 34 CPU-minutes in place of 177 in one measured run. The channel's conv record runs on KLU at the usual trtol of 7, the thresholds search starts every operating point from the node voltages of its first, the 31-comparator search runs at tt and over three samples only, and the bit weights, gain ratio and common-mode shift come from comparators 1, 16 and 31 alone.
-     - .ci/run prints the CPU time of each configuration's sign-off and of the whole run, and fails over 180 minutes. The whole run of commit COMMIT on a clean clone took WHOLECPU CPU-minutes (channel CHANNELCPU, driver DRIVERCPU), on four cores (README).
+     - .ci/run prints the CPU time of each configuration's sign-off and of the whole run, and fails over 180 minutes. The whole run of commit eb53836 on a clean clone took 110 CPU-minutes (channel 80, driver 23) on four cores (README).
    * - R41
      - End trip points sat 3 % toward the middle, hidden by conv's one order.
      - serious

@@ -89,7 +89,7 @@ start of the run, which saves a mismatch sample's gmin and source stepping.
 ### Results
 
 Figures from the whole sign-off run of signoff/pomflashchannel.toml (signoff 1.6c) in .ci/run of
-commit COMMIT on a clean clone, the driver's cells extracted and the flash's cells schematic. The
+commit eb53836 on a clean clone, the driver's cells extracted and the flash's cells schematic. The
 channel ends SIGNOFF OPEN, every failing row listed in signoff/pending. The figures at the other
 corners and of every sample are in doc/results.rst.
 
@@ -146,7 +146,7 @@ it leaves some comparators of every sample beyond the trim's 4.1 LSB range, so t
 and INL over the samples are far from their targets. At tt, with no mismatch, the search leaves
 every trip point within 0.094 LSB of its threshold.
 
-The channel's sign-off took CHANNELCPU CPU-minutes in that run (see Use).
+The channel's sign-off took 80 CPU-minutes in that run (see Use).
 
 ## pomflashdriver
 
@@ -382,14 +382,13 @@ Pass the tests of the measurement and netlist code:
 | `make build/rtl/pfc_encoder.vvp` | the encoder's RTL compiled by Icarus for the channel's benches (part of `make all`) |
 
 `.ci/run` installs what it needs, builds, runs the tests and the whole sign-off (the six
-configurations side by side), and prints signoff/pending, the sign-off's wall time and the CPU time
-of each configuration and of the whole run, which must stay under 180 minutes so that CI fits in
-120 minutes on a 2-core machine. Two whole runs on a clean clone (commits 3a4a1fb and 4880c64,
-every configuration one after another on all eight cores) took 174 and 187 CPU-minutes, the second
-over the limit: the channel 128 and 142, the driver 38 and 37, the core and leaves 7 and 7, and the
-build and tests 2. The driver's configuration took 177 CPU-minutes in one measured run before its
-decks moved to KLU. The run of the present commit, on four cores with the shorter search, has not
-been made here.
+configurations one after another, each on at most four cores), and prints signoff/pending, the
+sign-off's wall time and the CPU time of each configuration and of the whole run, which must stay
+under 180 minutes so that CI fits in 120 minutes on a 2-core machine. Its run of commit eb53836 on a
+clean clone with an empty HOME, on four of eight cores, took 110 CPU-minutes (6587 s) and 31 minutes
+of wall time: the channel 80, the driver 23, the core and leaves 5, and the build and tests 2. CPU
+time grows with the machine's load, and two earlier whole runs on all eight cores took 174 and 187
+CPU-minutes, before the thresholds search started its operating points from nodesets.
 
 xschem/pomflashdriver.sym is the driver's symbol for a channel schematic. Its pins follow the
 SPICE order, and its netlist line calls the hand-written subcircuit, whose five cell files it
