@@ -20,8 +20,6 @@ PERIOD_NS = 2.0  # 500 MS/s
 EDGE_NS = 0.03
 CLOCK_DELAY_NS = 1.0  # clk rises 1 ns after each level's edge
 READ_NS = 8.0  # a level's code sits on d from about 7.2 ns after its edge until 9.2 ns
-LEVELS = 2 * CODES  # the order of large steps, then the rising ramp
-STOP_NS = START_NS + (LEVELS - 1) * PERIOD_NS + READ_NS + 0.2  # just past the last read
 
 # KLU runs these decks several times faster than the default Sparse solver.
 COMMON = f"""\
@@ -122,14 +120,16 @@ def main():
     steps = order()
     rising = ramp()
     codes = steps + rising
+    levels = len(codes)
+    stop_ns = START_NS + (levels - 1) * PERIOD_NS + READ_NS + 0.2  # just past the last read
     q = " ".join(f"q{k}" for k in range(31, 0, -1))
     dq = " ".join(f"dq{k}" for k in range(31, 0, -1))
     record = RECORD.format(common=common, pwl=level_pwl(codes, START_NS, PERIOD_NS, EDGE_NS),
-                           scale=lsb_v / gain, encoder=ENCODER, q=q, dq=dq, stop=STOP_NS,
-                           start=START_NS, end=START_NS + LEVELS * PERIOD_NS, levels=LEVELS,
+                           scale=lsb_v / gain, encoder=ENCODER, q=q, dq=dq, stop=stop_ns,
+                           start=START_NS, end=START_NS + levels * PERIOD_NS, levels=levels,
                            first_read=START_NS + READ_NS, period=PERIOD_NS)
     lines = batch(folder, "record", record)
-    read = read_codes(lines, LEVELS)
+    read = read_codes(lines, levels)
     power_w = tagged(lines, "power")
     read_steps, read_rising = read[:CODES], read[CODES:]
 
