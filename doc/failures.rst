@@ -753,7 +753,10 @@ so the two sides of an end comparator take different kicks.
   driven plates. The end comparators trip within 0.1 LSB at tt, ss_cold, ff_cold and ff_hot and
   within 0.3 LSB at ss_hot (expansion of 1.9 %), and the memory with a 16 LSB history is 0.36 LSB
   at ss_cold and 0.86 LSB at ss_hot. The conv bench reads every code in both records at tt,
-  ss_cold, ff_cold and ff_hot. At ss_hot 31 levels of the first record and code 0 of the ramp read
+  ss_cold and ff_cold. At ff_hot it reads every code at its 20 ps largest step, but the row fails
+  there: at a finer time step, in runs outside the sign-off, the top levels of the rising ramp read
+  one code high, because in the channel the top comparators still trip toward the middle, as the
+  item above found. At ss_hot 31 levels of the first record and code 0 of the ramp read
   one code toward the previous level, against 29 and 6 for the first cut in the same bench (28 in
   the first record alone before the ramp and the trtol setting of the last section). The
   comparator's memory at ss_hot is open (signoff/pending).

@@ -20,6 +20,16 @@ CONFIGS = {
     "pomflashchannel": "extracted driver, schematic flash",
 }
 SOURCE = {"model_hd3": "model against extracted cells"}
+# Words printed under a section's table, for what its figures alone would misstate.
+NOTES = {
+    "pomflashchannel": [
+        "At ff_hot the function row fails, although the conv bench reads 0 there at its 20 ps largest",
+        "step: at a finer time step, in runs outside the sign-off, the top levels of the rising ramp read",
+        "one code high, because in the channel the top comparators trip toward the middle with the trims",
+        "at zero (signoff/pending).",
+        "",
+    ],
+}
 
 
 def rows(name):
@@ -85,6 +95,7 @@ def main():
         for title, specs in ((name, locked), (f"{name}, own targets", own)):
             if specs:
                 lines += section(title, specs, corner_names, values, netlist)
+                lines += NOTES.get(title, [])
     text = [
         "Results at every corner",
         "=======================",

@@ -96,7 +96,7 @@ corners and of every sample are in doc/results.rst.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt (code errors, 32 held levels at 500 MS/s in steps of half the full scale and as a rising ramp, code 31, trims at zero) | 0 | 0 | tt | met |
-| function | 0 | 32 | ss_hot (0 at tt, ss_cold, ff_cold and ff_hot) | missed, pending |
+| function | 0 | 32 | ss_hot (0 at tt, ss_cold and ff_cold; 0 at ff_hot at the conv bench's 20 ps largest step, but the row fails there, the rising ramp's top levels reading one code high at a finer step) | missed, pending |
 | ladder_stability (worst amplifier of the ladder) | ≥ 55 deg | 64.2 deg | ss_cold | met |
 | model_trip, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | | | | not built, pending |
 
@@ -138,8 +138,11 @@ at least 3.71 LSB at ss_cold, common-mode shift at most 0.054 LSB, gain ratio at
 the trims at zero, comparators 1 and 31 tripped within 0.1 LSB of their thresholds at every corner
 but ss_hot, where they tripped 0.30 and 0.27 LSB outside them. The decision took 392 to 626 ps,
 with 0.29 LSB of hysteresis at ss_hot against 0.06 to 0.07 LSB at ff. The decide bench does not
-run at ss_cold, where its trip points fall outside its window. The memory of the previous level at
-ss_hot is the cause of the function row's misses (signoff/pending).
+run at ss_cold, where its trip points fall outside its window. The function row misses at ss_hot,
+where the memory of the previous level moves the decisions, and at ff_hot, where in the channel the
+top comparators trip toward the middle with the trims at zero: the top levels of the rising ramp
+read one code high there at a finer time step than the conv bench's 20 ps largest step, in runs
+outside the sign-off, and read right at 20 ps (signoff/pending).
 
 The comparator's offset before the trim, about 2.5 LSB sigma, is mostly the StrongARM's own, and
 it leaves some comparators of every sample beyond the trim's 4.1 LSB range, so the residual, DNL
