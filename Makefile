@@ -68,7 +68,8 @@ tt: all
 	if [ -n "$$missed" ]; then echo "tt: rows missed in:$$missed (see signoff/pending)"; else echo "tt: every row met"; fi; \
 	if [ -n "$$broken" ]; then echo "tt: benches that failed to run:$$broken"; exit 1; fi
 
-test: $(VENV)/ready
+# The tests include the wide-line spacing of the drawn cells (tests/test_spacing.py).
+test: $(VENV)/ready $(GDS)
 	$(PYTHON) -m pytest -q
 
 # HEADROOM TABLES

@@ -537,6 +537,23 @@ both in its own script. layout/draw.py now gives a lone gate's Metal1 bar 0.4 um
 rounds the bottoms before it sorts, and the script's own mends are gone. The four cells draw the
 same shapes on every layer as before (KLayout XOR), and the three leaves pass DRC and LVS.
 
+Metal3 beside the attenuator's tap tracks
+-----------------------------------------
+
+KLayout's space check on pfd_core's merged Metal3, run outside the sign-off, found 12 breaks of
+the kit's M3.e: Metal3 keeps 0.24 um beside a line wider than 0.39 um over a run of more than
+1 um. Each attenuator row's vr lane lay 0.23 um above the row's n-well tap track, 1.14 um wide
+(five rows in each array), and the 3 um vr link lay 0.21 um above the two top rows' vr lanes.
+signoff's drc passed the cell, because the kit's deck measures this rule from the metal to its
+own wide part, and where both lines are wide, as all of these were, each one's own wide copy
+shields the measurement.
+
+Fix: the vr lanes stand 0.28 um above the tap tracks and the link 0.3 um above the top lanes, and
+the decoupling cap's tab on the link is 0.8 um tall, so that it keeps 0.26 um from the cap's
+bottom plate on Metal5. layout/spacing.drc checks the spacing beside wide lines on Metal1 to
+Metal5 with a transparent measurement, and tests/test_spacing.py runs it on the four drawn cells.
+The core's code-31 bandwidth at tt reads 2.083 GHz as before (ac bench of signoff/pfd_core.toml).
+
 Flash channel
 =============
 

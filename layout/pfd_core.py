@@ -34,6 +34,9 @@ VR_C_W, VR_C_L = 26, 26
 PD_W, PD_L = 2, 0.13
 RETURN_W, RETURN_L = 0.3, 19.2
 RETURN_X, RETURN_PITCH = -20.0, 1.3  # left channel above the vss bus, first device and pitch
+# vr lane of each attenuator row, from the row's base: 0.28 um over the n-well tap's 1.14 um vdd
+# track, since Metal3 keeps 0.24 um from a line wider than 0.39 um over more than 1 um (Mn.e)
+VR_LANE = 2.15
 
 OUTPUT = "build/layout/pfd_core.gds"
 
@@ -214,7 +217,7 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
         x1, x2 = x0 + first * pitch_x, x0 + columns * pitch_x
         tap("ntap1", x1 + 0.5, x2 - 0.5, yr + 0.8, 1.0, "vdd", vdd_x)
         box(NWELL, x1 + 0.2, yr + 0.5, x2 - 0.2, yr + 6.0)
-        track("vr", 3, x1 + 0.5, yr + 2.1, x2, yr + 2.6)
+        track("vr", 3, x1 + 0.5, yr + VR_LANE, x2, yr + VR_LANE + 0.5)
         present = sorted(set(bits) - {None})
         code_y = {bit: yr + 6.6 + 0.9 * j for j, bit in enumerate(present)}
         node_y = {bit: yr + 6.6 + 0.9 * (j + len(present)) for j, bit in enumerate(present)}
@@ -251,8 +254,8 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
                 vias(5, cut, yr + 5.19, cut + 0.42, yr + 5.61)
                 continue
             working.add((r, first + i))
-            box(METAL[1], sx + source.left, yr + 2.1, sx + source.right, sy + 0.1)
-            stack(sx + source.center().x - 0.15, yr + 2.1, sx + source.center().x + 0.15, yr + 2.6, 1, 3)
+            box(METAL[1], sx + source.left, yr + VR_LANE, sx + source.right, sy + 0.1)
+            stack(sx + source.center().x - 0.15, yr + VR_LANE, sx + source.center().x + 0.15, yr + VR_LANE + 0.5, 1, 3)
             box(METAL[1], sx + drain.left, sy + 0.5, cx + 3.6, sy + 1.0)
             stack(cx + 3.1, sy + 0.5, cx + 3.6, sy + 1.0, 1, 5)
             y = node_y[bit]
@@ -297,7 +300,7 @@ def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
 def returns(x0, y0, suffix, lanes, nodes_x, pdb_riser_x, pdb_top):
     """lanes: bit -> y of its node lane in every row that has it, as attenuator() drew them."""
     columns = max(len(row) for row in ATT_ROWS) + 2
-    vr_y = y0 + 2.1
+    vr_y = y0 + VR_LANE
     first = columns - 2 - len(ATT_ROWS[0])
     track("vr", 3, RETURN_X - 0.6, vr_y, x0 + first * grid(ATT_C_W + 1.8) + 1.0, vr_y + 0.5)
 
@@ -549,11 +552,13 @@ def build():
 
     # attenuator return
     # The two vr risers are joined under Cc by a link 3 um wide on Metal3 and Metal4, because the
-    # arrays' differential currents flow through it. It clears the vcmfb riser's top and the top
-    # rows' vr lanes.
-    link = (cy + 1.2, cy + 4.2)
+    # arrays' differential currents flow through it. It clears the vcmfb riser's top, and lies
+    # 0.3 um over the top rows' vr lanes (Mn.e asks 0.24 um beside it).
+    top_lane = att_top - grid(ATT_C_L + 3.6) + VR_LANE + 0.5
+    link = (top_lane + 0.3, top_lane + 3.3)
+    assert link[0] >= cy + 0.5 + 0.24, "the link must clear the vcmfb riser's top"
     for x in (vr_x, 2 * middle - vr_x):
-        riser("vr", x, y_att + 2.1, link[1], 2.0)
+        riser("vr", x, y_att + VR_LANE, link[1], 2.0)
     stack(vr_x - 1.0, link[0], 2 * middle - vr_x + 1.0, link[1], 3, 4)
     pin("vr", 3, vr_x - 1.0, link[0], vr_x + 1.0, link[1])
 
@@ -561,7 +566,8 @@ def build():
     x_cv, y_cv = x_cc + CC_W + 1.8, top_y - VR_C_L - 0.6
     place("cmim", {"w": um(VR_C_W), "l": um(VR_C_L)}, x_cv, y_cv)
     tab_x = x_cv + VR_C_W / 2
-    stack(tab_x - 1.1, link[0], tab_x + 1.1, link[0] + 0.9, 4, 5)
+    # two rows of Via4 and one TopVia1, 0.26 um under the cap's bottom plate (Mn.e asks 0.24 um)
+    stack(tab_x - 1.1, link[0], tab_x + 1.1, link[0] + 0.8, 4, 5)
     vias(5, tab_x - 0.21, link[0] + 0.24, tab_x + 0.21, link[0] + 0.66)
     box(METAL[6], tab_x - 1.1, link[0] - 0.3, tab_x + 1.1, y_cv + 1.0)
 

@@ -363,7 +363,8 @@ extracts it first:
     make tt
 
 Every bench runs and prints its figures, and the benches with a missed row are listed at the end.
-Pass the tests of the measurement and netlist code:
+Pass the tests of the measurement and netlist code, and the spacing beside wide lines on the drawn
+cells, which it draws first:
 
     make test
 
@@ -452,6 +453,16 @@ the code-31 gate load, the common-mode error at cms with the outputs 125 mV a si
 (static and as a 1.5 GHz tone), and vbn and vgcm of the drawn bias cell against its schematic
 with pd low and high.
 
+signoff's drc runs the kit's KLayout deck, which measures the spacing beside wide lines (M1.e,
+M1.f, Mn.e and Mn.f: 0.22 to 0.24 um beside a line wider than 0.3 or 0.39 um over more than 1 um,
+and 0.6 um beside a line wider than 10 um over more than 10 um) from each metal to its own wide
+part. Where both lines are wide, each one's own wide copy shields that measurement, so the deck
+misses a break between two wide lines. layout/spacing.drc checks the four rules on Metal1 to
+Metal5 with the kit's values and a transparent measurement, and tests/test_spacing.py runs it on
+the four drawn cells, which pass, and on a case of four pairs of Metal3 lines
+(tests/cases/wide_spacing.py), of which it must flag the two 0.23 um apart over 6 um, a 0.3 um and
+a 0.5 um line beside a 1.14 um line. The kit's deck flags only the first of these.
+
 Every track that carries more than 1 mA is held to half of the average current density that the
 kit's technology LEF gives its metal, that is 1 mA per um of Metal2 to Metal5, 0.5 mA per um of
 Metal1 and 0.2 mA a via cut. The currents are from an ngspice operating point of the whole driver
@@ -506,12 +517,12 @@ doc/datasheet.rst is the datasheet.
 |---|---|
 | cells/ | the driver's pfd_core, pfd_couple, pfd_cmsense, pfd_bias and its top level, and the flash's pfc_comparator, pfc_bias, pfc_ladder and pfc_clock, hand-written SPICE; pfc_flash and pomflashchannel, written by scripts/channel_netlist.py |
 | rtl/ | the channel's encoder, SystemVerilog |
-| layout/ | the layout script of each cell, their shared primitives, the picture script and the fold of the core's extracted netlist |
+| layout/ | the layout script of each cell, their shared primitives, the picture script, the fold of the core's extracted netlist and the deck of the spacing beside wide lines |
 | model/ | the Verilog-A model and its make rule |
 | benches/ | the driver's ngspice testbenches (hd3, ac, cmt, cm, cm_op, cmloop, noise, offset, startup, step, pd, powerup), their harness, the model bench and the crossed corners; the channel's (conv, thresholds, trim, decide, cmpnoise, cin, ladder, clock) and their harness |
 | pfdmeas/ | coherent-FFT harmonic extractor, Tian-probe loop-gain reduction, step settling, the power-down figures, the model's fits, the trim search and trip points, the conversion record's levels and codes, the ladder's figures and the command benches' frame |
 | scripts/ | generators of the headroom, gain budget, gain law, switch sweep, power-down branch, results and crossed-corner tables, the datasheet curves and the model sweep |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, the comparator's design note, the generated tables, the curves and the layout picture |
-| tests/ | tests of pfdmeas, the netlist fold, the channel's generated netlists and the symbol; inputs written here are in tests/cases, the planted faults in tests/faults |
+| tests/ | tests of pfdmeas, the netlist fold, the channel's generated netlists, the symbol and the drawn cells' spacing beside wide lines; inputs written here are in tests/cases, the planted faults in tests/faults |
 | xschem/ | the driver's symbol, a testbench schematic with the harness's loads, and its xschemrc |
