@@ -132,7 +132,7 @@ alone, in the last three tables.
 
 Every row of the specification is met at every corner and temperature on the extracted cells.
 The thinnest margins are the function row, 6.34 dB at ff_hot, and gain_code31, 6.39 dB at ff_hot
-and 105 C. The offset stretch goal is missed (5.67 mV sigma at code 0, input-referred). The
+and 105 C. The offset stretch goal is missed (5.13 mV sigma at code 0, input-referred). The
 leaves' own rows hold with room: the coupling loses at most 1.55 dB at 1 GHz into the code-31
 gate load (ff_cold, against 1.65 dB), cms lies within 0.0001 mV of the outputs' mean, and the
 drawn bias cell's vbn and vgcm within 0.001 mV of its schematic's. Drawing the leaves cost the

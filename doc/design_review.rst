@@ -67,7 +67,7 @@ Findings
      - Offset before trim is near 8 to 9 mV sigma at code 0 against the 4 mV stretch goal.
      - minor
      - Long-L tails and injection devices.
-     - offset bench, offset_stretch row over 30 samples: 5.67 mV sigma on the extracted cells (6.94 mV before the leaves were drawn and 5.74 mV before the power-down devices were added, each with other draws, doc/failures.rst), printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
+     - offset bench, offset_stretch row over 30 samples: 5.13 mV sigma on the extracted cells (6.94 mV before the leaves were drawn, 5.74 mV before the power-down devices were added and 5.67 mV with the core's devices extracted in another order, each with other draws, doc/failures.rst), printed unmet (signoff/pending). The input attenuator takes about 4 dB off the code-0 gain, so the same output offset is larger at the input.
    * - R10
      - signoff reads a small mV figure as a missing unit prefix.
      - minor

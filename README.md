@@ -90,8 +90,9 @@ start of the run, which saves a mismatch sample's gmin and source stepping.
 
 Figures from the whole sign-off run of signoff/pomflashchannel.toml (signoff 1.6c) in .ci/run of
 commit eb53836 on a clean clone, the driver's cells extracted and the flash's cells schematic. The
-channel ends SIGNOFF OPEN, every failing row listed in signoff/pending. The figures at the other
-corners and of every sample are in doc/results.rst.
+run of 22cdb36, with the core as drawn now, gave the same figures. The channel ends SIGNOFF OPEN,
+every failing row listed in signoff/pending. The figures at the other corners and of every sample
+are in doc/results.rst.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -227,11 +228,11 @@ of a full-scale tone.
 
 ### Results
 
-Figures from the whole sign-off in the .ci/run of commit 4880c64 on a clean clone (signoff 1.6c,
-`signoff run` of every configuration in signoff/) on 8 cores. Its cells and the driver's benches
-are those of this commit. Every bench simulates the extracted netlists of all four cells, each
-folded by layout/merge.py. Every deck but noise and cmloop runs on ngspice's KLU solver, which
-ran them three to seven times faster than the default solver. KLU alone moved no figure of a
+Figures from the whole sign-off in the .ci/run of commit 22cdb36 on a clean clone (signoff 1.6c,
+`signoff run` of every configuration in signoff/) on four of eight cores. Its cells and the
+driver's benches are those of this commit. Every bench simulates the extracted netlists of all
+four cells, each folded by layout/merge.py. Every deck but noise and cmloop runs on ngspice's KLU
+solver, which ran them three to seven times faster than the default solver. KLU alone moved no figure of a
 whole sign-off by more than 3e-4 of itself. The hd3 bench's settling, cut from 16 tone cycles to 4,
 moved HD3 by 0.016 dB at most and model_hd3 from 0.825 to 0.813 dB.
 model_hd3 compares the Verilog-A model with that same netlist, and core_bandwidth is the core's
@@ -258,18 +259,20 @@ corner.
 | cm_phase_margin | ≥ 55 deg | 64.7 deg | ff_cold | met |
 | startup | ≤ 20 mV | 4.78 mV | ss_cold | met |
 | power | ≤ 13 mW | 7.39 mW | tt | met |
-| cm_error_mismatch (20 samples) | ≤ 20 mV | 6.04 mV | tt | met |
+| cm_error_mismatch (20 samples) | ≤ 20 mV | 8.23 mV | tt | met |
 | gain_step_min_mismatch (20 samples) | ≥ 0.01 dB | 0.212 dB | tt | met |
-| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.381 dB | tt | met |
-| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.67 mV | tt | missed (stretch) |
+| gain_step_max_mismatch (20 samples) | ≤ 0.5 dB | 0.382 dB | tt | met |
+| offset_stretch (sigma, 30 samples) | ≤ 4 mV | 5.13 mV | tt | missed (stretch) |
 | model_hd3 | ≤ 3 dB | 0.81 dB | ss_cold | met |
 
 The offset stretch goal read 6.94 mV before the leaves were drawn, 5.74 mV before the power-down
-devices were added, and 5.16 mV with the leaves drawn but their fingers not yet folded. Each change
-brought other devices into the draws, and the 30 offsets of this run correlate at 0.27 with those
-of the unfolded run, which is the same circuit, so the figure moves mostly with the draws
-(doc/failures.rst). The same holds for the common-mode error over 20 samples, whose nominal figure
-is unchanged.
+devices were added, 5.16 mV with the leaves drawn but their fingers not yet folded, and 5.67 mV
+with them folded (the run of 4880c64). Each change brought other devices into the draws, and the
+30 offsets of the folded run correlated at 0.27 with those of the unfolded run, which is the same
+circuit, so the figure moves mostly with the draws (doc/failures.rst). Magic extracts the core as
+drawn now with its devices in another order than in the run of 4880c64, so the draws fall on other
+devices again. The same holds for the common-mode error over 20 samples (6.04 mV in the run of
+4880c64), whose nominal figure is unchanged.
 
 The configuration also judges our own targets. Some are tighter than the specification so that
 the crossed corners and the layout have room, some hold every code to what the specification asks
