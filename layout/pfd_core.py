@@ -25,6 +25,8 @@ UNIT_C_W, UNIT_C_L = 4.0, 13.8
 FIXED_C_W, FIXED_C_L = 2.7, 2.4  # the group on vdd; TopMetal1 needs 1.64 um across its tab
 GROUPS = [("vdd", 16), ("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]  # switch gate, units
 ATT_C_W, ATT_C_L = 9, 9
+# 1.64 um of TopMetal1 between plates along a row, and room for the lanes between rows
+ATT_PITCH_X, ATT_PITCH_Y = grid(ATT_C_W + 1.8), grid(ATT_C_L + 3.6)
 ATT_SW_W, ATT_SW_L = 2.5, 0.13
 # Code bit of each attenuator unit, row by row from the pair's level up, outer end first. Bit k
 # has 2^k units on each gate, spread over the rows and along each row.
@@ -202,8 +204,7 @@ def degeneration(x0, y0):
 
 def attenuator(gate_y, x0, y0, stack_x, lanes_x, vdd_x, nodes_x, suffix):
     """One array, drawn as gp's left of the centre line; with mirror_at set it is gn's."""
-    # 1.64 um of TopMetal1 between plates along a row, and room for the lanes between rows
-    pitch_x, pitch_y = grid(ATT_C_W + 1.8), grid(ATT_C_L + 3.6)
+    pitch_x, pitch_y = ATT_PITCH_X, ATT_PITCH_Y
     columns = max(len(row) for row in ATT_ROWS) + 2
     params = {"w": um(ATT_SW_W), "l": um(ATT_SW_L), "ng": "1"}
     switch = ly.create_cell("pmos", "SG13_dev", params)
@@ -302,7 +303,7 @@ def returns(x0, y0, suffix, lanes, nodes_x, pdb_riser_x, pdb_top):
     columns = max(len(row) for row in ATT_ROWS) + 2
     vr_y = y0 + VR_LANE
     first = columns - 2 - len(ATT_ROWS[0])
-    track("vr", 3, RETURN_X - 0.6, vr_y, x0 + first * grid(ATT_C_W + 1.8) + 1.0, vr_y + 0.5)
+    track("vr", 3, RETURN_X - 0.6, vr_y, x0 + first * ATT_PITCH_X + 1.0, vr_y + 0.5)
 
     bottom = vr_y + 2.0
     gate_y = grid(bottom + RETURN_L / 2)
@@ -436,8 +437,7 @@ def build():
         vias(2, x - 0.95, y_pair + y1 + 0.05, x + 0.95, y_pair + y2 - 0.05)
 
     # attenuator arrays beside the pair, gp's on the left and gn's mirrored on the right
-    pitch = grid(ATT_C_W + 1.8)
-    x_att = grid(left - 8.1 - (max(len(row) for row in ATT_ROWS) + 2) * pitch)
+    x_att = grid(left - 8.1 - (max(len(row) for row in ATT_ROWS) + 2) * ATT_PITCH_X)
     y_att = y_pair + 0.8
     nodes_x = [-1.45 - 0.9 * k for k in range(5)]  # between the array and the vdd riser
     assert x_att + 7.0 > nodes_x[0] + 0.5, "node risers must clear the outer dummy's vdd stack"
@@ -554,7 +554,7 @@ def build():
     # The two vr risers are joined under Cc by a link 3 um wide on Metal3 and Metal4, because the
     # arrays' differential currents flow through it. It clears the vcmfb riser's top, and lies
     # 0.3 um over the top rows' vr lanes (Mn.e asks 0.24 um beside it).
-    top_lane = att_top - grid(ATT_C_L + 3.6) + VR_LANE + 0.5
+    top_lane = att_top - ATT_PITCH_Y + VR_LANE + 0.5
     link = (top_lane + 0.3, top_lane + 3.3)
     assert link[0] >= cy + 0.5 + 0.24, "the link must clear the vcmfb riser's top"
     for x in (vr_x, 2 * middle - vr_x):
